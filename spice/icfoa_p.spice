@@ -1,103 +1,182 @@
 * -----------------------------------------------------------------------------
-* icfoa_p.spice  DDCC-based ICFOA, class-AB X stage, buffer
+* icfoa_p.spice  Non-inverting-Z ICFOA, class-AB X stage, follower buffer
 * -----------------------------------------------------------------------------
 
 .subckt icfoa_p Y X XS Z W VCM IB VDD VSS
 
-* bias reference
-* 1 uA diode, 4 unit widths, Vov near 0.25 V for low mirrored noise
-xmb1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 nf=1
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmb2 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 nf=1
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* 1 uA PMOS reference, 4 unit widths
-xmb3 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* -----------------------------------------------------------------------------
+* Bias
+* -----------------------------------------------------------------------------
 
-* input pairs
-* 1 uA tails
-xmt1 ta pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2 tb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wells tied to the tails to keep the tail above saturation at 1.62 V
-xm1 na Y  ta ta sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 gn VCM ta ta sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 na XS tb tb sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 gn VCM tb tb sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference diode
+* 0.25 uA per 1 um finger, the unit of every mirror below. Fingers stay at
+* nf of 3 or less, because the kit bins on total width and wider multi-finger
+* devices land in a bin with a different per-finger current.
+xbias_in_a   IB          IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xbias_in_b   IB          IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* shared load
-xm5 na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
+* PMOS reference, 1 uA
+xbias_nm_a   bias_p      IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xbias_nm_b   bias_p      IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xbias_pm_a   bias_p      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xbias_pm_b   bias_p      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* class-AB link gate biases
+* one unit each through replicas of the link and output devices
+xstack_n     link_bias_n bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 gn na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
+xrep_link_n  link_bias_n link_bias_n rep_n       VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* class-AB drive
-xmbp gp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn gn IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmfp gn vfp gp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfn gp vfn gn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
+xrep_out_n   rep_n       rep_n       VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* translinear references
-xmdp1 np np VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 nf=1
-+ ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmdp2 vfp vfp np VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
+xstack_p     link_bias_p IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_link_p  link_bias_p link_bias_p rep_p       VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_out_p   rep_p       rep_p       VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsp vfp IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+
+* cascode biases
+* the NMOS stack puts the Z sink drain near the X level, so the two sinks match
+xcas_n_src   casc_n      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_n_top   casc_n      casc_n      casc_n_mid  VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_n_bot   casc_n_mid  casc_n_mid  VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long diode against wide cascodes leaves about 0.3 V on the PMOS sources
+xcas_p_snk   casc_p      IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_p_dio   casc_p      casc_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdn1 nn nn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1
+
+* -----------------------------------------------------------------------------
+* Differential difference input
+* -----------------------------------------------------------------------------
+
+* tails, 1 uA each
+xtail_y_a    tail_y      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xtail_y_b    tail_y      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xtail_x_a    tail_x      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xtail_x_b    tail_x      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* pairs
+* Y and XS share the sum side, so V(X) settles at 2 VCM - V(Y)
+xin_y        sum         Y           tail_y      tail_y sky130_fd_pr__pfet_01v8_lvt w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_yr       drive_n     VCM         tail_y      tail_y sky130_fd_pr__pfet_01v8_lvt w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_x        sum         XS          tail_x      tail_x sky130_fd_pr__pfet_01v8_lvt w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_xr       drive_n     VCM         tail_x      tail_x sky130_fd_pr__pfet_01v8_lvt w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* load mirror
+xload_in     sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xload_out    drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* -----------------------------------------------------------------------------
+* Class-AB X stage
+* -----------------------------------------------------------------------------
+
+* floating link
+* 0.5 uA through the link, split evenly at rest
+xlink_src    drive_p     bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlink_snk    drive_n     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlink_n      drive_p     link_bias_n drive_n     VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn2 vfn vfn nn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn vfn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1
+xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* X output
-xmpx px gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 nf=1
-+ ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmpcx X vcp px VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnx X gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1
+* output pair
+* 0.25 uA at rest, long channels keep gm and so the current noise low
+xout_n       X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Z output
-xmpz pz gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 nf=1
-+ ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmpcz Z vcp pz VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmncz Z vcn nz VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
+xout_p       out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnz nz gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* cascode bias
-xmcp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmscp vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcn2 vcn vcn nc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
+* cascoded like the Z source, so both PMOS see the same drain voltage
+xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn1 nc nc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmscn vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation
-xcc1 gn VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcc2 gn VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Miller capacitor with a series resistor that moves its zero into the left half plane
+xcomp_c      drive_n     comp                           sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
 
-* output buffer
-xmf VDD Z W W sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10
-+ ad=58 as=58 pd=202.9 ps=202.9
-xmfb W IB VSS VSS sky130_fd_pr__nfet_01v8 w=30.24 l=8 nf=4
-+ ad=8.77 as=8.77 pd=31.4 ps=31.4
+* -----------------------------------------------------------------------------
+* Z output
+* -----------------------------------------------------------------------------
+
+* copies of the output pair, cascoded
+xz_n         z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_p         z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
+* Buffer, Z to W
+* -----------------------------------------------------------------------------
+
+* follower
+* own p-well at W, weak inversion for gm
+xbuf         VDD         Z           W           W      sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+* sink
+* 12 uA in 16 three-unit devices
+xbuf_snk_0   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_1   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_2   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_3   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_4   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_5   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_6   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_7   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_8   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_9   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_10  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_11  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_12  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_13  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_14  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_15  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* well junctions of the follower
+xbuf_pw      W           VDD                            sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=80
+xbuf_dn      VSS         VDD                            sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=96
 
 .ends icfoa_p

@@ -2,12 +2,13 @@
 * kimos.spice  kimos top level and its open-loop view
 * -----------------------------------------------------------------------------
 *
-* kimos_open brings out each loop's break point: XS of every stage and the
-* replica gate VCS. kimos ties them, so benches that break a loop use
-* kimos_open and every other bench uses kimos.
+* kimos_open brings out each loop's break point: XS of every stage, the
+* shunt gate FS of each flipped voltage follower and the replica gate VCS.
+* kimos ties them, so benches that break a loop use kimos_open and every
+* other bench uses kimos.
 
 .subckt kimos_open IN BP LP VCM IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ X_S XS_S X_A XS_A X_B XS_B VC VCS VDD VSS
++ X_S XS_S X_A XS_A X_B XS_B F_A FS_A F_B FS_B VC VCS VDD VSS
 
 * bias and control
 xbias IBIAS IB_S IB_A IB_B IB_LOOP VDD VSS bias
@@ -32,7 +33,7 @@ xr1d R1_3 IN VC VCM VDD VSS mosres
 
 * stage A, second integrator and damping
 * ZC carries -Ix like Z, so the damping current adds at X of S
-xa BP X_A XS_A Z_A X_S LP VCM IB_A VDD VSS icfoa_n
+xa BP X_A XS_A Z_A X_S LP F_A FS_A VCM IB_A VDD VSS icfoa_n
 xc2 Z_A RANGE_ON VDD VSS capbank
 
 * R5, four units from X of A to BP
@@ -43,7 +44,7 @@ xr5d R5_3 BP VC VCM VDD VSS mosres
 
 * stage B, low-pass feedback
 * its ZC returns to its own idle buffer output, a low-impedance dummy load
-xb LP X_B XS_B X_S ZC_B ZC_B VCM IB_B VDD VSS icfoa_n
+xb LP X_B XS_B X_S ZC_B ZC_B F_B FS_B VCM IB_B VDD VSS icfoa_n
 
 * R4, one unit from X of B to LP
 xr4 X_B LP VC VCM VDD VSS mosres
@@ -106,5 +107,5 @@ cw_t31    T31     VSS 0.02p
 
 .subckt kimos IN BP LP VCM IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 xopen IN BP LP VCM IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ X_S X_S X_A X_A X_B X_B VC VC VDD VSS kimos_open
++ X_S X_S X_A X_A X_B X_B F_A F_A F_B F_B VC VC VDD VSS kimos_open
 .ends kimos

@@ -9,6 +9,7 @@ includes from PDK_ROOT at run time instead of copying it.
 """
 
 import argparse
+import io
 import json
 import re
 import sys
@@ -85,6 +86,10 @@ def write(netlist, top, kit_spice, out):
             else:
                 nodes.append(names[bit])
         lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")
+    used = {node for line in lines[8:] for node in line.split()[1:-1]}
+    floating = [port for port in port_list(module) if port not in used]
+    if floating:
+        raise SystemExit(f"cells_to_spice: ports with no cell on them: {' '.join(floating)}")
     lines += [f".ends {top}", ""]
     out.write("\n".join(lines))
 
@@ -98,8 +103,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     with open(args.json) as handle:
         netlist = json.load(handle)
+    text = io.StringIO()
+    write(netlist, args.top, args.kit_spice, text)
     with open(args.out, "w") as out:
-        write(netlist, args.top, args.kit_spice, out)
+        out.write(text.getvalue())
     return 0
 
 

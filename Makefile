@@ -1,0 +1,64 @@
+# -----------------------------------------------------------------------------
+# Makefile  Build, simulation and sign-off of the kimos filter
+# -----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+
+LIBERTY  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL     := build/ctrl/kimos_ctrl.spice
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS  := tt slow slow_rlow slow_hot fast
+
+.PHONY: all ctrl typ corners test pytest signoff limits clean
+
+all: ctrl
+
+# ------------------------------------------------------------------ logic
+
+ctrl: $(CTRL)
+
+build/ctrl/kimos_ctrl.json: rtl/kimos_ctrl.sv flow/ctrl_synth.tcl
+	mkdir -p build/ctrl
+	LIBERTY=$(LIBERTY) OUT=$@ yosys -q -c flow/ctrl_synth.tcl
+
+$(CTRL): build/ctrl/kimos_ctrl.json tools/cells_to_spice.py
+	$(PYTHON) tools/cells_to_spice.py $< --kit-spice $(KIT_SPICE) --out $@
+
+# ------------------------------------------------------------------ simulation
+
+typ: $(CTRL)
+	$(SIGNOFF) sim signoff/kimos.toml ac --corner tt --samples 0
+	$(SIGNOFF) sim signoff/kimos.toml supply --corner tt --samples 0
+
+corners: $(CTRL)
+	mkdir -p build/corners
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/kimos.toml ac --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/kimos.toml supply --corner $$corner --samples 0 || exit 1; \
+	done 2>&1 | tee build/corners/corners.log
+
+# ------------------------------------------------------------------ tests and sign-off
+
+test: pytest signoff
+
+pytest: $(CTRL)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(CTRL)
+	status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# the locked limits are copied, never edited
+limits:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+* -----------------------------------------------------------------------------
+* vc_loop.spice  Replica loop that sets the MOS resistor gate Vc
+* -----------------------------------------------------------------------------
+*
+* Four mosres units (gates at VCS) and vc_ref carry equal currents into RB,
+* which is held at 2 VCM - V(RA), and the OTA moves VC until both drops agree.
+* VCS is tied to VC at the top level.
+
+.subckt vc_loop VC VCS VCM IB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
++ T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VDD VSS
+
+* ------------------------------------------------------------------------ bias
+
+* input diode
+xmn0  IB   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* PMOS reference, 1 uA
+xmn1  pb   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmp0  pb   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+
+* OTA bias, 1 uA into its diode
+xmpo  ibo  pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+
+* ------------------------------------------------------- replica and reference
+
+* sense currents, 1/3 uA each
+* Their match sets the replica ratio, so both are long and placed side by side.
+xmpa  RA   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=8 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmpr  RR   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=8 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* replica string, four units as in R1 and R5
+xu1   RA   ra1  VCS  VCM  VDD VSS mosres
+xu2   ra1  ra2  VCS  VCM  VDD VSS mosres
+xu3   ra2  ra3  VCS  VCM  VDD VSS mosres
+xu4   ra3  RB   VCS  VCM  VDD VSS mosres
+
+* trimmed reference
+xref  RR   RB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
++ T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VDD VSS vc_ref
+
+* ------------------------------------------------------------ mirror amplifier
+
+* tails, 1 uA each
+xmpt1 ta   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+xmpt2 tb   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+
+* pairs, RA and RB against VCM
+* The RA and RB devices share the diode side, so yd balances when
+* V(RA) + V(RB) = 2 VCM. Each pair has its own n-well tied to its tail,
+* because the two tails sit about 0.15 V apart and a body effect would make
+* the two weak-inversion pairs unequal.
+xmd1a xd   RA   ta   ta  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmd1b yd   VCM  ta   ta  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmd2a xd   RB   tb   tb  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmd2b yd   VCM  tb   tb  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* load mirror
+xmnl1 xd   xd   VSS  VSS sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3 ad=0.58  as=0.58  pd=5.16  ps=5.16
+xmnl2 yd   xd   VSS  VSS sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3 ad=0.58  as=0.58  pd=5.16  ps=5.16
+
+* RB sink, 2/3 uA at the load density, so yd sits at V(xd) in balance
+* Sink and load are built of 1 um fingers, as the PMOS mirror is of 2 um
+* fingers, because the narrow-width shift of Vt breaks ratios of unequal widths.
+xmns  RB   yd   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2 ad=0.29  as=0.58  pd=2.58  ps=5.16
+
+* Miller compensation
+* The series poly (about 100 kohm) moves the right-half-plane zero of the
+* sink out of the band.
+xcm   yd   mz   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrz   mz   RB   VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+
+* ------------------------------------------------------- OTA and Vc decoupling
+
+xota  RA   RR   VC   ibo  VDD  VSS vc_ota
+
+* 20 pF on VC
+* It sets the dominant pole of the replica loop and holds Vc against the
+* signal the unit gates couple into it.
+xcd1  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd2  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd3  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd4  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd5  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd6  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd7  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcd8  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+.ends vc_loop

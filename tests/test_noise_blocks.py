@@ -1,0 +1,38 @@
+# -----------------------------------------------------------------------------
+# test_noise_blocks.py  Noise split by block against a written case
+# -----------------------------------------------------------------------------
+
+import os
+
+import pytest
+
+import noise_blocks
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_total_over_gain_and_blocks():
+    lines = noise_blocks.report(CASES, "noise_case")
+    assert lines[0] == "noise_50k_uv = 10.0000"
+    assert "# 50k range, stage A: 8.000 uV" in lines
+    assert "# 50k range, stage S: 6.000 uV" in lines
+
+
+def test_leaves_counted_once():
+    contributions = noise_blocks.read_raw(os.path.join(CASES, "noise_case.raw"))
+    total, shares = noise_blocks.split(contributions)
+    assert total == pytest.approx(5e-6)
+    assert shares["stage S"] == pytest.approx(3e-6)
+
+
+def test_block_names():
+    assert noise_blocks.block_of("onoise_total.m.xdut.xopen.xr1c.xm1.m") == "R1"
+    assert noise_blocks.block_of("onoise_total.m.xdut.xopen.xr4.xm1.m") == "R4"
+    assert noise_blocks.block_of("onoise_total.m.xdut.xopen.xloop.xota.xm1.m") == "replica loop"
+    assert noise_blocks.block_of("onoise_total.r.rsrc") == "bench"
+
+
+@pytest.mark.parametrize("name", ["noise_short", "noise_garbled", "no_such_case"])
+def test_bad_input_fails(name):
+    with pytest.raises(noise_blocks.NoiseError):
+        noise_blocks.report(CASES, name)
