@@ -12,8 +12,9 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL     := build/ctrl/kimos_ctrl.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow slow_rlow slow_hot fast
+CROSSINGS := fast_cold fast_cold_rhigh fast_hot_lowvdd slow_hot_rhigh
 
-.PHONY: all ctrl typ corners test pytest signoff limits clean
+.PHONY: all ctrl typ corners crossings test pytest signoff limits clean
 
 all: ctrl
 
@@ -40,6 +41,15 @@ corners: $(CTRL)
 	  $(SIGNOFF) sim signoff/kimos.toml ac --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim signoff/kimos.toml supply --corner $$corner --samples 0 || exit 1; \
 	done 2>&1 | tee build/corners/corners.log
+
+# corners that the specification's ranges allow beyond the sign-off list
+crossings: $(CTRL)
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in replica thd loop; do \
+	    $(SIGNOFF) sim crossings/kimos_crossings.toml $$bench --corner $$corner --samples 0; \
+	  done; \
+	done 2>&1 | tee build/crossings/crossings.log
 
 # ------------------------------------------------------------------ tests and sign-off
 

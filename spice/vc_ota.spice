@@ -34,11 +34,11 @@ xmpi2 f2   INN  tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32  as=2.
 
 * ----------------------------------------------------------------- folded branches
 
-* sinks, 1.25 uA each
-* The output branch keeps 0.25 uA, four times below the input device
-* current, which raises the gain and keeps the load in weak inversion.
-xmnf1 f1   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmnf2 f2   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* sinks, 1.1 uA each
+* The output branch keeps about 0.25 uA, well below the input device current,
+* which raises the gain and keeps the load in weak inversion.
+xmnf1 f1   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmnf2 f2   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * cascodes, 0.25 uA each
 xmnc1 d1   nc   f1   VSS sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -46,7 +46,7 @@ xmnc2 OUT  nc   f2   VSS sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58  as=0.
 
 * load mirror
 * long for output resistance, wide for a Vsd(sat) near 0.1 V
-xmpl1 d1   d1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpl2 OUT  d1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpl1 d1   d1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpl2 OUT  d1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends vc_ota
