@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* icfoa_p.spice  Non-inverting-Z ICFOA, class-AB X stage, follower buffer
+* icfoa_p.spice  ICFOA+ with class-AB X stage and follower buffer
 * -----------------------------------------------------------------------------
 
 .subckt icfoa_p Y X XS Z W VCM IB VDD VSS
@@ -9,9 +9,9 @@
 * -----------------------------------------------------------------------------
 
 * reference diode
-* 0.25 uA per 1 um finger, the unit of every mirror below. Fingers stay at
-* nf of 3 or less, because the kit bins on total width and wider multi-finger
-* devices land in a bin with a different per-finger current.
+* 0.25 uA per 1 um finger, the unit of every mirror below. Mirror devices keep
+* nf at 3 or less, because the kit picks its bin from the total width and a
+* wider multi-finger device carries a different current per finger.
 xbias_in_a   IB          IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
 xbias_in_b   IB          IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
@@ -37,8 +37,8 @@ xrep_out_n   rep_n       rep_n       VSS         VSS    sky130_fd_pr__nfet_01v8_
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstack_p     link_bias_p IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep_link_p  link_bias_p link_bias_p rep_p       VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_link_p  link_bias_p link_bias_p rep_p       VDD    sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrep_out_p   rep_p       rep_p       VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -50,7 +50,7 @@ xcas_n_top   casc_n      casc_n      casc_n_mid  VSS    sky130_fd_pr__nfet_01v8_
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcas_n_bot   casc_n_mid  casc_n_mid  VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long diode against wide cascodes leaves about 0.3 V on the PMOS sources
+* narrow diode against wide cascodes leaves about 0.35 V on the PMOS sources
 xcas_p_snk   casc_p      IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcas_p_dio   casc_p      casc_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
@@ -99,11 +99,11 @@ xlink_snk    drive_n     IB          VSS         VSS    sky130_fd_pr__nfet_01v8 
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
 xlink_n      drive_p     link_bias_n drive_n     VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output pair
-* 0.25 uA at rest, long channels keep gm and so the current noise low
+* 0.25 uA at rest, long channels keep gm and so the Z current noise low
 xout_n       X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_p       out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
@@ -141,42 +141,59 @@ xbuf         VDD         Z           W           W      sky130_fd_pr__nfet_01v8_
 + ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * sink
-* 12 uA in 16 three-unit devices
-xbuf_snk_0   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+* 15 uA in 20 three-unit devices
+xbuf_snk_0   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_1   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_1   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_2   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_2   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_3   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_3   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_4   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_4   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_5   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_5   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_6   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_6   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_7   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_7   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_8   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_8   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_9   W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_9   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_10  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_10  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_11  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_11  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_12  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_12  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_13  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_13  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_14  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_14  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_15  W           IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
+xbuf_snk_15  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_16  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_17  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_18  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_19  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
 
+* sink cascode
+* lvt on the IB gate voltage leaves about 0.15 V on the sink
+xbuf_cas     W           IB          buf_cas     VSS    sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
++ ad=23.2 as=23.2 pd=160.58 ps=160.58
+
 * well junctions of the follower
-xbuf_pw      W           VDD                            sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=80
-xbuf_dn      VSS         VDD                            sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=96
+* p-well 20 x 20 um in a deep n-well 24 x 24 um, carried as capacitance at
+* the working reverse bias from the kit's pw2dn and ps2dn models. The diodes
+* themselves, with areas in um2, get a series resistance near 60 pohm, which
+* makes ngspice report false microampere currents and transient noise on W.
+cbuf_pw      W           VDD      125f
+cbuf_dn      VSS         VDD      80f
 
 .ends icfoa_p

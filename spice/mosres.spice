@@ -16,8 +16,12 @@ xm2 B VC A VCM sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * well junctions
+* Carried as capacitance at 1.3 V reverse bias, taken from the kit's pw2dn and
+* ps2dn models. Those diodes, with areas in um2, get a series resistance near
+* 60 pohm, which breaks ngspice's precision (false current into VCM and noisy
+* transients).
 * p-well 3.0 x 5.2 um inside a deep n-well 5.0 x 7.2 um at VDD
-xdpw VCM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=15.6 perim=16.4
-xddn VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=36 perim=24.4
+cpw VCM VDD 8.6f
+cdn VSS VDD 17f
 
 .ends mosres

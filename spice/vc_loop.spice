@@ -12,21 +12,21 @@
 * ------------------------------------------------------------------------ bias
 
 * input diode
-xmn0  IB   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn0  IB  IB  VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS reference, 1 uA
-xmn1  pb   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmp0  pb   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+xmn1  pb  IB  VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp0  pb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=6 l=8 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * OTA bias, 1 uA into its diode
-xmpo  ibo  pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+xmpo  ibo pb  VDD VDD sky130_fd_pr__pfet_01v8     w=6 l=8 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * ------------------------------------------------------- replica and reference
 
-* sense currents, 1/3 uA each
+* sense currents, about 0.3 uA each
 * Their match sets the replica ratio, so both are long and placed side by side.
-xmpa  RA   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=8 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmpr  RR   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=8 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica string, four units as in R1 and R5
 xu1   RA   ra1  VCS  VCM  VDD VSS mosres
@@ -40,33 +40,39 @@ xref  RR   RB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 
 * ------------------------------------------------------------ mirror amplifier
 
-* tails, 1 uA each
-xmpt1 ta   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
-xmpt2 tb   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=6   l=8 nf=3 ad=1.16  as=1.16  pd=9.16  ps=9.16
+* tails, the same unit as the sense currents
+xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pairs, RA and RB against VCM
 * The RA and RB devices share the diode side, so yd balances when
 * V(RA) + V(RB) = 2 VCM. Each pair has its own n-well tied to its tail,
-* because the two tails sit about 0.15 V apart and a body effect would make
-* the two weak-inversion pairs unequal.
-xmd1a xd   RA   ta   ta  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmd1b yd   VCM  ta   ta  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmd2a xd   RB   tb   tb  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmd2b yd   VCM  tb   tb  sky130_fd_pr__pfet_01v8_lvt w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* because the tails sit half a replica drop apart and a body effect would
+* make the two weak-inversion pairs unequal.
+xmd1a xd  RA  ta  ta  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd1b yd  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2a xd  RB  tb  tb  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load mirror
-xmnl1 xd   xd   VSS  VSS sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3 ad=0.58  as=0.58  pd=5.16  ps=5.16
-xmnl2 yd   xd   VSS  VSS sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3 ad=0.58  as=0.58  pd=5.16  ps=5.16
+* lvt keeps xd low, so the pairs stay saturated at fast, 85 C, where their
+* Vsg is only about 0.3 V.
+xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* RB sink, 2/3 uA at the load density, so yd sits at V(xd) in balance
-* Sink and load are built of 1 um fingers, as the PMOS mirror is of 2 um
-* fingers, because the narrow-width shift of Vt breaks ratios of unequal widths.
-xmns  RB   yd   VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2 ad=0.29  as=0.58  pd=2.58  ps=5.16
+* RB sink, two sense currents at the load density
+* The NMOS mirror is built of 1 um fingers and the PMOS mirror of 2 um
+* fingers, because the narrow-width Vt shift breaks ratios of unequal widths.
+* yd then equals V(xd) in balance.
+xmns  RB  yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* Miller compensation
-* The series poly (about 100 kohm) moves the right-half-plane zero of the
-* sink out of the band.
-xcm   yd   mz   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Miller compensation, 5 pF and about 100 kohm
+* RB carries about 3 pF of closed trim switches at code 0, so the sink pole
+* is low.
+* The series poly turns the right-half-plane zero of the sink into a
+* left-half-plane zero near that pole.
+xcm1  yd   mz   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcm2  yd   mz   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xrz   mz   RB   VSS  sky130_fd_pr__res_high_po w=0.35 l=100
 
 * ------------------------------------------------------- OTA and Vc decoupling

@@ -3,50 +3,50 @@
 * -----------------------------------------------------------------------------
 *
 * OUT rises with INP - INN. The output load is a single long PMOS, not a
-* cascode, so OUT stays in the high-gain region up to about VDD - 0.15 V.
+* cascode, so OUT keeps a gain of a few hundred up to 0.2 V below VDD.
 
 .subckt vc_ota INP INN OUT IB VDD VSS
 
-* ----------------------------------------------------------------- bias
+* ------------------------------------------------------------------------ bias
 
 * input diode
-xmn0  IB   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn0  IB   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * PMOS reference, 1 uA
-xmn1  pb   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmp0  pb   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=2 l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn1  pb   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=2   l=4  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmp0  pb   pb  VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=4  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * cascode gate, two stacked diodes at 1 uA
 * The upper diode copies the cascode, so each fold node sits one lvt Vgs
 * (about 0.45 V) above VSS, which leaves the cascodes room under d1.
-xmp1  nc   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=2 l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmn2  nc   nc   ns   VSS sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmn3  ns   ns   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmp1  nc   pb  VDD  VDD sky130_fd_pr__pfet_01v8     w=2   l=4  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn2  nc   nc  ns   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn3  ns   ns  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1  nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* ----------------------------------------------------------------- input pair
+* ------------------------------------------------------------------ input pair
 
-* tail, 2 uA
-xmpt  tail pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=4 l=4 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* tail, about 3 uA
+xmpt  tail pb  VDD  VDD sky130_fd_pr__pfet_01v8     w=8   l=4  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* pair, weak inversion at 1 uA each for gm
-xmpi1 f1   INP  tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmpi2 f2   INN  tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* pair, weak inversion for gm
+xmpi1 f1   INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* ----------------------------------------------------------------- folded branches
+* ------------------------------------------------------------- folded branches
 
-* sinks, 1.1 uA each
-* The output branch keeps about 0.25 uA, well below the input device current,
+* sinks, about 1.7 uA each
+* The output branch keeps about 0.2 uA, well below the input device current,
 * which raises the gain and keeps the load in weak inversion.
-xmnf1 f1   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmnf2 f2   IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmnf1 f1   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=3.2 l=4  nf=1 ad=0.928 as=0.928 pd=6.98  ps=6.98
+xmnf2 f2   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=3.2 l=4  nf=1 ad=0.928 as=0.928 pd=6.98  ps=6.98
 
-* cascodes, 0.25 uA each
-xmnc1 d1   nc   f1   VSS sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmnc2 OUT  nc   f2   VSS sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* cascodes, about 0.2 uA each
+xmnc1 d1   nc  f1   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmnc2 OUT  nc  f2   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * load mirror
 * long for output resistance, wide for a Vsd(sat) near 0.1 V
-xmpl1 d1   d1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpl2 OUT  d1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpl1 d1   d1  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=16 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xmpl2 OUT  d1  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=16 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 .ends vc_ota
