@@ -4,7 +4,6 @@
 .include $ROOT/build/ctrl/kimos_ctrl.spice
 .param code = 0
 .param rsel = 0
-.param vac = 0 iac = 0
 .include $ROOT/benches/supply.spice
 .include $ROOT/benches/fixture.spice
 
@@ -14,8 +13,8 @@ rsrc src in 1k
 
 * Tian probe
 * Vc drives the filter units, the replica gates sense it through VCS
-vpr vcs vc dc 0 ac {vac}
-ipr 0 vcs dc 0 ac {iac}
+vpr vcs vc dc 0 ac 0
+ipr 0 vcs dc 0 ac 0
 
 xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
 + x_s x_s x_a x_a x_b x_b f_a f_a f_b f_b vc vcs vdd 0 kimos_open
@@ -26,9 +25,9 @@ set num_threads=1
 * trim codes 0 and 31
 foreach trim 0 31
   alterparam code = $trim
-  alterparam vac = 1
-  alterparam iac = 0
   reset
+  alter @vpr[acmag] = 1
+  alter @ipr[acmag] = 0
   op
   let headroom = vdd - v(vc)
   echo "# code $trim, Vc $&v(vc) V"
@@ -36,9 +35,8 @@ foreach trim 0 31
   ac dec 40 1 100meg
   let tv = -v(vc)/v(vcs)
   set tvplot = $curplot
-  alterparam vac = 0
-  alterparam iac = 1
-  reset
+  alter @vpr[acmag] = 0
+  alter @ipr[acmag] = 1
   ac dec 40 1 100meg
   let ia = i(vpr)
   let ti = ia/(1 - ia)
@@ -49,7 +47,8 @@ foreach trim 0 31
   meas ac fc when tdb=0 fall=1
   meas ac ph find tph at=fc
   let pm = 180 + ph
-  echo "# code $trim, loop gain $&tdb[0] dB at 1 Hz, crossover $&fc Hz"
+  let tdc = tdb[0]
+  echo "# code $trim, loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"
   echo "pm_deg = $&pm"
 end
 .endc

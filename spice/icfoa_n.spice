@@ -9,8 +9,8 @@
 * -----------------------------------------------------------------------------
 
 * reference diode
-* Every mirror is built from repeated w=1 l=4 units of 0.25 uA. Fingered
-* devices do not scale with nf in these models, so ratios are unit counts.
+* Mirror ratios are counts of repeated identical devices, with w=1 l=4 as the
+* 0.25 uA unit. Fingered devices do not scale with nf in these models.
 xbias_in1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_in2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
@@ -37,7 +37,7 @@ xbias_pm4 bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * class-AB link gate biases
-* six output replicas at 0.25 uA set about 0.045 uA at rest in the output pair
+* six output replicas at 0.25 uA set about 0.05 uA at rest in the output pair
 xstack_n link_bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_link_n link_bias_n link_bias_n rep_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
@@ -170,11 +170,14 @@ xload_out drive_n sum VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4
 + ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * compensation
-* series resistor adds a zero, so the X loop crosses above the X pole
+* Both gates get their own RC. The loop gain rises about thirty times when
+* one output device carries the peak current, and a single RC on drive_n let
+* the loop ring while out_p sourced.
 xcomp_r drive_n comp VSS sky130_fd_pr__res_high_po w=0.35 l=64
 xcomp_c comp VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
 xcomp_rp drive_p comp_p VSS sky130_fd_pr__res_high_po w=0.35 l=64
-xcomp_cp comp_p VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcomp_cp comp_p VDD sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * -----------------------------------------------------------------------------
 * Class-AB X stage
@@ -266,13 +269,14 @@ xzc_p ZC mirror_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
 * -----------------------------------------------------------------------------
 
 * follower current
-* 3 uA, 12 units
+* 18 units near 0.21 uA, about 3.8 uA
 * The source gates are filtered, because the reference noise on bias_p would
 * otherwise dominate the buffer noise. The gate-source tied device is off at
 * rest and turns on only to pull bias_f down at power-up.
 xfvf_rf bias_f bias_p bias_p bias_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfvf_cf bias_f VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
 xfvf_src1 F bias_f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfvf_src2 F bias_f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
@@ -309,18 +313,23 @@ xfvf_src17 F bias_f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfvf_src18 F bias_f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * input device
-* own p-well at W, so there is no body effect and the gain stays near 0.98
+* own p-well at W, weak inversion for gm and a low Z level
 xfvf_in F Z W W sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
+
 * shunt device
-* Vgs near 0.76 V leaves the input device 0.25 V of Vds at tt
+* Vgs near 0.8 V leaves the input device 0.3 V of Vds, large for low flicker
 xfvf_sh W FS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * dominant pole of the local loop
 xfvf_cc F VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * well junctions of the input device
+* Drawn p-well is about 240 um2. The pw2dn diode is kept at 60 um2, because
+* ngspice draws a false DC current out of its anode that grows with its size.
 xfvf_pw W VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
 xfvf_dn VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44
 
