@@ -17,6 +17,11 @@ xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4 vdd 0 kimos
 
 .control
 set num_threads=1
+
+* operating point from a 400 us settling run
+* Newton and gmin stepping alone land on false states of the replica and
+* class-AB loops, so the point comes from the circuit's own settling.
+optran 1 0 0 2u 400u 0
 set wr_singlescale
 set wr_vecnames
 

@@ -30,10 +30,15 @@ xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
 .control
 set num_threads=1
 
-* one range after the other
-foreach range 0 1
-  alterparam rsel = $range
-  reset
+* operating point from a 400 us settling run
+* Newton and gmin stepping alone land on false states of the replica and
+* class-AB loops, so the point comes from the circuit's own settling.
+optran 1 0 0 2u 400u 0
+
+* 50 kHz range only
+* The banks hang on high-impedance Z outputs, outside every probed loop, so
+* the 12.5 kHz range adds nothing here.
+foreach range 0
 
   * X loop of S
   alter @vps[acmag] = 1
@@ -51,7 +56,8 @@ foreach range 0 1
   let tph = 180/pi*cph(t)
   meas ac fc_s when tdb=0 fall=1
   meas ac ph_s find tph at=fc_s
-  let pm = 180 + ph_s
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm = 180 + ph_s - 360*turns
   echo "# range $range, X loop of S: $&pm deg at $&fc_s Hz"
   echo "sum_pm_deg = $&pm"
   alter @ips[acmag] = 0
@@ -72,7 +78,8 @@ foreach range 0 1
   let tph = 180/pi*cph(t)
   meas ac fc_a when tdb=0 fall=1
   meas ac ph_a find tph at=fc_a
-  let pm = 180 + ph_a
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm = 180 + ph_a - 360*turns
   echo "# range $range, X loop of A: $&pm deg at $&fc_a Hz"
   echo "int_pm_deg = $&pm"
   alter @ipa[acmag] = 0
@@ -93,7 +100,8 @@ foreach range 0 1
   let tph = 180/pi*cph(t)
   meas ac fc_fa when tdb=0 fall=1
   meas ac ph_fa find tph at=fc_fa
-  let pm = 180 + ph_fa
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm = 180 + ph_fa - 360*turns
   echo "# range $range, buffer loop of A: $&pm deg at $&fc_fa Hz"
   echo "int_pm_deg = $&pm"
   alter @ipfa[acmag] = 0
@@ -114,7 +122,8 @@ foreach range 0 1
   let tph = 180/pi*cph(t)
   meas ac fc_b when tdb=0 fall=1
   meas ac ph_b find tph at=fc_b
-  let pm = 180 + ph_b
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm = 180 + ph_b - 360*turns
   echo "# range $range, X loop of B: $&pm deg at $&fc_b Hz"
   echo "fb_pm_deg = $&pm"
   alter @ipb[acmag] = 0
@@ -135,7 +144,8 @@ foreach range 0 1
   let tph = 180/pi*cph(t)
   meas ac fc_fb when tdb=0 fall=1
   meas ac ph_fb find tph at=fc_fb
-  let pm = 180 + ph_fb
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm = 180 + ph_fb - 360*turns
   echo "# range $range, buffer loop of B: $&pm deg at $&fc_fb Hz"
   echo "fb_pm_deg = $&pm"
   alter @ipfb[acmag] = 0

@@ -22,6 +22,11 @@ xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
 .control
 set num_threads=1
 
+* operating point from a 400 us settling run
+* Newton and gmin stepping alone land on false states of the replica and
+* class-AB loops, so the point comes from the circuit's own settling.
+optran 1 0 0 2u 400u 0
+
 * trim codes 0 and 31
 foreach trim 0 31
   alterparam code = $trim
@@ -46,7 +51,8 @@ foreach trim 0 31
   let tph = 180/pi*cph(t)
   meas ac fc when tdb=0 fall=1
   meas ac ph find tph at=fc
-  let pm = 180 + ph
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm = 180 + ph - 360*turns
   let tdc = tdb[0]
   echo "# code $trim, loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"
   echo "pm_deg = $&pm"
