@@ -54,9 +54,9 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_s when tdb=0 fall=1
+  meas ac fc_s when tdb=0 fall=LAST
   meas ac ph_s find tph at=fc_s
-  let turns = floor(tph[0]/360 + 0.5)
+  let turns = -floor(-ph_s/360)
   let pm = 180 + ph_s - 360*turns
   echo "# range $range, X loop of S: $&pm deg at $&fc_s Hz"
   echo "sum_pm_deg = $&pm"
@@ -76,9 +76,9 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_a when tdb=0 fall=1
+  meas ac fc_a when tdb=0 fall=LAST
   meas ac ph_a find tph at=fc_a
-  let turns = floor(tph[0]/360 + 0.5)
+  let turns = -floor(-ph_a/360)
   let pm = 180 + ph_a - 360*turns
   echo "# range $range, X loop of A: $&pm deg at $&fc_a Hz"
   echo "int_pm_deg = $&pm"
@@ -98,9 +98,9 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_fa when tdb=0 fall=1
+  meas ac fc_fa when tdb=0 fall=LAST
   meas ac ph_fa find tph at=fc_fa
-  let turns = floor(tph[0]/360 + 0.5)
+  let turns = -floor(-ph_fa/360)
   let pm = 180 + ph_fa - 360*turns
   echo "# range $range, buffer loop of A: $&pm deg at $&fc_fa Hz"
   echo "int_pm_deg = $&pm"
@@ -120,9 +120,9 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_b when tdb=0 fall=1
+  meas ac fc_b when tdb=0 fall=LAST
   meas ac ph_b find tph at=fc_b
-  let turns = floor(tph[0]/360 + 0.5)
+  let turns = -floor(-ph_b/360)
   let pm = 180 + ph_b - 360*turns
   echo "# range $range, X loop of B: $&pm deg at $&fc_b Hz"
   echo "fb_pm_deg = $&pm"
@@ -142,9 +142,9 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_fb when tdb=0 fall=1
+  meas ac fc_fb when tdb=0 fall=LAST
   meas ac ph_fb find tph at=fc_fb
-  let turns = floor(tph[0]/360 + 0.5)
+  let turns = -floor(-ph_fb/360)
   let pm = 180 + ph_fb - 360*turns
   echo "# range $range, buffer loop of B: $&pm deg at $&fc_fb Hz"
   echo "fb_pm_deg = $&pm"
@@ -158,7 +158,7 @@ alter @vsrc[acmag] = 1
 ac lin 1 50k 50k
 let gain_s = mag(v(bp)/v(xdut.z_s))
 let gain_a = mag(v(lp)/v(xdut.z_a))
-echo "# buffer gain S $&gain_s"
-echo "# buffer gain A $&gain_a"
+echo "gain_buf_s = $&gain_s"
+echo "gain_buf_a = $&gain_a"
 .endc
 .end

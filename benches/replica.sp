@@ -49,9 +49,9 @@ foreach trim 0 31
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0 fall=1
+  meas ac fc when tdb=0 fall=LAST
   meas ac ph find tph at=fc
-  let turns = floor(tph[0]/360 + 0.5)
+  let turns = -floor(-ph/360)
   let pm = 180 + ph - 360*turns
   let tdc = tdb[0]
   echo "# code $trim, loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"

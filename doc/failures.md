@@ -9,3 +9,71 @@ unconnected. Yosys maps an output that equals an input (range_on is range_sel,
 therm[16] is trim[4]) to the same net, and a SPICE subcircuit cannot alias two
 ports. The synthesis script now inserts a kit buffer on every such connection,
 and the netlist writer fails when a port has no cell on it.
+
+## 2 Mirror ratios set by finger count
+
+The first mirrors of icfoa_p scaled their outputs with nf. The kit's models
+pick a bin from the total width, so a wide multi-finger device carried a
+different current per finger than the reference and the ratios were off by
+tens of percent. Every ratio is now a count of repeated devices of the unit
+size, with nf kept at 3 or less.
+
+## 3 Regular PMOS out of room at 1.62 V
+
+The regular pfet_01v8 has |Vt| near 1 V at ss and -40 C, so the first PMOS
+mirrors and cascodes left no saturation margin at 1.62 V. The signal-path
+PMOS devices are now pfet_01v8_lvt; the bias block keeps the regular device,
+where only one gate-source drop is stacked.
+
+## 4 Replica OTA short of gain
+
+The first vc_ota with regular devices had too little gain to hold the
+replica resistance within the trim step. Its input pair and cascodes are now
+lvt devices with longer channels, which raised the DC gain.
+
+## 5 Limit cycle in a mirror amplifier
+
+A current-mirror amplifier in the replica loop oscillated in a limit cycle
+at power-up. A 5 pF Miller capacitor with 100 kohm in series made it stable.
+
+## 6 Leaking thermometer inverters
+
+The inverters that drive the trim ladder's switches leaked enough at fast and
+85 C to move the ladder's taps. Their channels are now 0.5 um long.
+
+## 7 False currents from the well diodes
+
+The kit's pw2dn and ps2dn diodes, given areas in um2, get a series
+resistance near 60 pohm. ngspice then reports a false DC current of about
+0.5 uA per mosres unit into VCM and noisy transients on the buffer outputs.
+The well junctions of mosres and of the buffers are carried as capacitors of
+the same value at the working reverse bias.
+
+## 8 Slow bias filter in the first icfoa_n buffer
+
+The first flipped voltage follower fed its current sources through an RC
+filter whose resistor was a PMOS that is off at rest. That node took
+milliseconds to settle, so operating points and transients started from
+false states. The sources now share the stage's PMOS reference, and the
+noise this adds is in the noise bench.
+
+## 9 Weak X loop in the first icfoa_n
+
+The first icfoa_n ran its class-AB output pair at 0.05 uA, so the output
+stage's gain into the 80 kohm of R4 was about 0.1 and the X loop held X of
+B within only about 25 % of -LP. The whole filter read Q 8.2 and a gain of
++12 dB in the 50 kHz range, and THD of -17 to -31 dB. icfoa_n now uses the
+X stage of icfoa_p, 0.25 uA at rest, and takes Z and ZC from copies of the
+output pair through crossing mirrors.
+
+## 10 False operating points of the whole filter
+
+ngspice's default operating point of the whole filter converged to false
+states (Vc 0.95 V, BP 0.05 V). Every bench now starts with a transient
+operating point (optran), which reaches the true state.
+
+## 11 Loop phase read over a whole turn
+
+The loop bench read phase margins of 456 degrees, because the probe's phase
+unwrapped over a full turn. The margin is now reduced to one turn before it
+is printed.
