@@ -110,14 +110,28 @@ xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output pair
-* 0.25 uA at rest, long channels keep gm and so the Z current noise low
-xout_n       X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+* four units a side, 1 uA at rest: against the 0.65 uA peak X current the pair
+* stays near class A, and four times the gm of one unit lifts the X loop's
+* DC gain into the 80 kohm of R4 from about 18 to 80
+xout_n_0     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_p       out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xout_n_1     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_n_2     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_n_3     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p_0     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_1     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_2     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_3     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascoded like the Z source, so both PMOS see the same drain voltage
-xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
 * Miller capacitor with a series resistor that moves its zero into the left half plane
@@ -130,37 +144,85 @@ xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_p
 
 * copies of the output pair
 * same devices and cascodes as the output pair, so each carries the X current's half
-xcopy_n      copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xcopy_n_0    copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_n_cas  mirror_p    casc_n      copy_n_d    VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xcopy_n_1    copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_p      copy_p_d    drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xcopy_n_2    copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_n_3    copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_n_cas  mirror_p    casc_n      copy_n_d    VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy_p_0    copy_p_d    drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy_p_cas  mirror_n    casc_p      copy_p_d    VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+xcopy_p_1    copy_p_d    drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_p_2    copy_p_d    drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_p_3    copy_p_d    drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_p_cas  mirror_n    casc_p      copy_p_d    VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* NMOS crossing mirror, 1:1:1
-* lvt at the 0.25 uA unit keeps the diode near 0.45 V, short enough that
-* its pole sits above 5 MHz and adds under 1 degree at 50 kHz
-xdio_n       mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+* NMOS crossing mirror, 1:1:1, four units a side
+* four lvt units a side at 1 uA keep the diode near 0.5 V; l=4 puts its
+* pole above 5 MHz, under 1 degree at 50 kHz
+xdio_n_0     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz_n         z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xdio_n_1     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdio_n_2     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdio_n_3     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_0       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_1       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_2       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_3       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Z lands on the bank and is cascoded
-xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ZC lands on the low-impedance X of S and needs no cascode
-xzc_n        ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xzc_n_0      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzc_n_1      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzc_n_2      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzc_n_3      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS crossing mirror, 1:1:1
-xdio_p       mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+* PMOS crossing mirror, 1:1:1, four units a side
+xdio_p_0     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xz_p         z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xdio_p_1     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+xdio_p_2     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzc_p        ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xdio_p_3     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_0       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_1       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_2       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_3       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzc_p_0      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzc_p_1      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzc_p_2      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzc_p_3      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------

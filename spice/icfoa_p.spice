@@ -103,14 +103,28 @@ xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output pair
-* 0.25 uA at rest, long channels keep gm and so the Z current noise low
-xout_n       X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+* four units a side, 1 uA at rest: against the 0.65 uA peak X current the pair
+* stays near class A, and four times the gm of one unit lifts the X loop's
+* DC gain into the 80 kohm of R4 from about 18 to 80
+xout_n_0     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_p       out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xout_n_1     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_n_2     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_n_3     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p_0     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_1     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_2     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_3     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascoded like the Z source, so both PMOS see the same drain voltage
-xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
 * Miller capacitor with a series resistor that moves its zero into the left half plane
@@ -122,14 +136,26 @@ xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_p
 * -----------------------------------------------------------------------------
 
 * copies of the output pair, cascoded
-xz_n         z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xz_n_0       z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xz_n_1       z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz_p         z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xz_n_2       z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_3       z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xz_p_0       z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+xz_p_1       z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_2       z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_3       z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * -----------------------------------------------------------------------------
 * Buffer, Z to W

@@ -75,3 +75,22 @@ def test_command_line_fails_on_bad_input(capsys):
     assert spectrum.main(["thd", "sine_harmonics", "--dir", CASES]) == 0
     assert "thd_sine_harmonics_db" in capsys.readouterr().out
     assert spectrum.main(["thd", "sine_harmonics", "truncated", "--dir", CASES]) == 1
+
+
+def test_pure_sine_on_dc_has_no_harmonics(tmp_path):
+    # ngspice's linearised grid, 400 points a cycle at a non-round f0; the
+    # window once lost a sample here, and the 0.5 V level leaked into every
+    # harmonic at -38 dB
+    f0 = 49109.7
+    step = float(f"{1.0 / (f0 * 400):.6g}")
+    tstop = float(f"{10 / f0:.9g}")
+    count = int(round(tstop / step)) + 1
+    rows = [" time v(bp)"]
+    for index in range(count):
+        t = index * step
+        rows.append(f" {t:.10e} {0.5 + 0.05 * math.sin(2 * math.pi * f0 * t):.10e}")
+    (tmp_path / "pure.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "pure.meta").write_text(f"f0 {f0}\ntstop {tstop:.9g}\n")
+    _, amplitudes = spectrum.analyse(str(tmp_path / "pure"), 1, 4, 9)
+    assert abs(amplitudes[0]) == pytest.approx(0.05, rel=1e-4)
+    assert spectrum.thd_db(amplitudes) < -90

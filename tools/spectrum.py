@@ -79,14 +79,18 @@ def harmonics(time, value, f0, cycles, count, tstop):
     start = tstop - cycles * period
     if start < time[0]:
         raise WaveformError("waveform shorter than the analysis window")
-    inside = (time >= start - 1e-3 * step) & (time < tstop - 0.5 * step)
-    t = time[inside]
-    v = value[inside]
+    # the window is the whole number of samples that ends at the one nearest
+    # tstop, so that it holds whole cycles and no sample twice
     points = int(round(cycles * period / step))
-    if abs(len(t) - points) > 1:
-        raise WaveformError(f"{len(t)} samples in the window, expected {points}")
+    stop = int(np.argmin(np.abs(time - tstop)))
+    if abs(time[stop] - tstop) > 0.5 * step or stop < points:
+        raise WaveformError(f"no sample at {tstop:.6g} s to end the analysis window")
+    t = time[stop - points:stop]
+    v = value[stop - points:stop]
     if np.max(np.abs(np.diff(t) - step)) > 1e-3 * step:
         raise WaveformError("waveform is not uniformly sampled")
+    # the mean is taken out so that no DC leaks into a harmonic
+    v = v - np.mean(v)
     amplitudes = []
     for order in range(1, count + 1):
         basis = np.exp(-2j * math.pi * order * f0 * (t - start))

@@ -77,3 +77,20 @@ operating point (optran), which reaches the true state.
 The loop bench read phase margins of 456 degrees, because the probe's phase
 unwrapped over a full turn. The margin is now reduced to one turn before it
 is printed.
+
+## 12 DC leaking into the harmonics
+
+The first THD figure of the whole filter was -29 dB, with every harmonic from
+the second to the ninth at the same -38 dB. The analysis window, cut by time
+on ngspice's rounded grid, held one sample less than four whole cycles, so
+the 0.5 V level leaked into each harmonic. The window is now the whole number
+of samples that ends at tstop, with its mean taken out, and a test with a
+pure sine on 0.5 V on such a grid guards it.
+
+## 13 X loops short of gain for the distortion limit
+
+With the window mended, THD read -37 dB. X of B and X of A were off their
+targets by 5 to 8 % with a 3 % second harmonic: the class-AB output pairs ran
+at 0.25 uA against a 0.65 uA peak, and the X loop's DC gain into R4 was only
+about 18. Output pairs, copies and crossing mirrors are now four units a
+side, 1 uA at rest, which raised the DC gain to about 80 and THD to -43 dB.
