@@ -31,9 +31,10 @@ xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
 set num_threads=1
 
 * operating point from a 400 us settling run
-* Newton and gmin stepping alone land on false states of the replica and
-* class-AB loops, so the point comes from the circuit's own settling.
-optran 1 0 0 2u 400u 0
+* Newton iteration from the start values lands on false states of the
+* replica and class-AB loops, or fails on some mismatch samples, so it is
+* skipped and the point always comes from the circuit's own settling.
+optran 0 0 0 2u 400u 0
 
 * 50 kHz range only
 * The banks hang on high-impedance Z outputs, outside every probed loop, so
@@ -98,12 +99,17 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_fa when tdb=0 fall=LAST
-  meas ac ph_fa find tph at=fc_fa
-  let turns = -floor(-ph_fa/360)
-  let pm = 180 + ph_fa - 360*turns
-  echo "# range $range, buffer loop of A: $&pm deg at $&fc_fa Hz"
-  echo "int_pm_deg = $&pm"
+  meas ac peak_fa max tdb
+  if peak_fa > 0
+    meas ac fc_fa when tdb=0 fall=LAST
+    meas ac ph_fa find tph at=fc_fa
+    let turns = -floor(-ph_fa/360)
+    let pm = 180 + ph_fa - 360*turns
+    echo "# range $range, buffer loop of A: $&pm deg at $&fc_fa Hz"
+    echo "int_pm_deg = $&pm"
+  else
+    echo "# range $range, buffer loop of A: loop gain peaks at $&peak_fa dB, so it has no crossing"
+  end
   alter @ipfa[acmag] = 0
 
   * X loop of B
@@ -129,6 +135,8 @@ foreach range 0
   alter @ipb[acmag] = 0
 
   * buffer loop of B
+  * B's follower only loads its own ZC. With Z of B held near 0.5 V by X of S,
+  * its shunt device sits in triode and the loop may never reach unity gain.
   alter @vpfb[acmag] = 1
   ac dec 40 100 200meg
   let tv = -v(f_b)/v(fs_b)
@@ -142,12 +150,17 @@ foreach range 0
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc_fb when tdb=0 fall=LAST
-  meas ac ph_fb find tph at=fc_fb
-  let turns = -floor(-ph_fb/360)
-  let pm = 180 + ph_fb - 360*turns
-  echo "# range $range, buffer loop of B: $&pm deg at $&fc_fb Hz"
-  echo "fb_pm_deg = $&pm"
+  meas ac peak_fb max tdb
+  if peak_fb > 0
+    meas ac fc_fb when tdb=0 fall=LAST
+    meas ac ph_fb find tph at=fc_fb
+    let turns = -floor(-ph_fb/360)
+    let pm = 180 + ph_fb - 360*turns
+    echo "# range $range, buffer loop of B: $&pm deg at $&fc_fb Hz"
+    echo "fb_pm_deg = $&pm"
+  else
+    echo "# range $range, buffer loop of B: loop gain peaks at $&peak_fb dB, so it has no crossing"
+  end
   alter @ipfb[acmag] = 0
 end
 

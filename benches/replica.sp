@@ -23,9 +23,10 @@ xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
 set num_threads=1
 
 * operating point from a 400 us settling run
-* Newton and gmin stepping alone land on false states of the replica and
-* class-AB loops, so the point comes from the circuit's own settling.
-optran 1 0 0 2u 400u 0
+* Newton iteration from the start values lands on false states of the
+* replica and class-AB loops, or fails on some mismatch samples, so it is
+* skipped and the point always comes from the circuit's own settling.
+optran 0 0 0 2u 400u 0
 
 * trim codes 0 and 31
 foreach trim 0 31

@@ -77,7 +77,7 @@ xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4 vdd 0 kimos
 
 .control
 set num_threads=1
-optran 1 0 0 2u 400u 0
+optran 0 0 0 2u 400u 0
 {control}
 .endc
 .end

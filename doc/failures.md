@@ -69,8 +69,11 @@ output pair through crossing mirrors.
 ## 10 False operating points of the whole filter
 
 ngspice's default operating point of the whole filter converged to false
-states (Vc 0.95 V, BP 0.05 V). Every bench now starts with a transient
-operating point (optran), which reaches the true state.
+states (Vc 0.95 V, BP 0.05 V). A transient operating point (optran) that is
+tried only after Newton iteration still failed on one mismatch sample under
+the kit's HSPICE compatibility mode, and a 20 us supply ramp left the bias
+and X stages unsettled at slow. Every bench now skips Newton iteration and
+takes its operating point from a 400 us settling run from a step start.
 
 ## 11 Loop phase read over a whole turn
 
