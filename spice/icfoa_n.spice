@@ -49,14 +49,27 @@ xrep_link_p  link_bias_p link_bias_p rep_p       VDD    sky130_fd_pr__pfet_01v8_
 xrep_out_p   rep_p       rep_p       VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* link sink reference
+* The sink copies a PMOS unit as the link source does, so the two cancel and
+* no offset current reaches drive_n. Any offset current there leaves the input
+* pairs unbalanced, and the pairs then turn the signal into second harmonic.
+* The upper diode holds the PMOS drain near drive_p, and the lvt units hold the
+* sink gate at the drive_n level.
+xlink_rsrc   link_top    bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlink_rtop   link_top    link_top    link_ref    VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_ref_0  link_ref    link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_ref_1  link_ref    link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * cascode biases
-* the NMOS stack puts the Z sink drain near the X level, so the two sinks match
-xcas_n_src   casc_n      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+* a narrow long diode sets the output NMOS drains near 0.24 V
+xcas_x_src   casc_x      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcas_n_top   casc_n      casc_n      casc_n_mid  VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcas_n_bot   casc_n_mid  casc_n_mid  VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_x_dio   casc_x      casc_x      VSS         VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * narrow diode against wide cascodes leaves about 0.35 V on the PMOS sources
 xcas_p_snk   casc_p      IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,10 +102,24 @@ xin_xr       drive_n     VCM         tail_x      tail_x sky130_fd_pr__pfet_01v8_
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load mirror
-xload_in     sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
-xload_out    drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
+* lvt units at the density of the output NMOS, so sum sits at the level of
+* drive_n and both pair drains see the same voltage at rest
+xload_in_0   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_in_1   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_in_2   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_in_3   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_0  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_1  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_2  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_3  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Class-AB X stage
@@ -102,8 +129,10 @@ xload_out    drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8 
 * 0.5 uA through the link, split evenly at rest
 xlink_src    drive_p     bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
-xlink_snk    drive_n     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlink_snk_0  drive_n     link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_snk_1  drive_n     link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_n      drive_p     link_bias_n drive_n     VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5
@@ -113,13 +142,13 @@ xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_
 * four units a side, 1 uA at rest: against the 0.65 uA peak X current the pair
 * stays near class A, and four times the gm of one unit lifts the X loop's
 * DC gain into the 80 kohm of R4 from about 18 to 80
-xout_n_0     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_0     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_n_1     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_1     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_n_2     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_2     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_n_3     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_3     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_p_0     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -129,14 +158,20 @@ xout_p_2     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_p_3     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascoded like the Z source, so both PMOS see the same drain voltage
+* output cascodes
+* Both sides are cascoded like their copies, so the copies convey the X current
+* without an error from the X swing on the output drains.
+xout_n_cas   X           casc_x      out_nd      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
 * Miller capacitor with a series resistor that moves its zero into the left half plane
+* A longer resistor flattens the loop gain past the output pole and costs
+* phase margin, so it is kept at l=150.
 xcomp_c      drive_n     comp                           sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
+xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=150
 
 * -----------------------------------------------------------------------------
 * Inverted copies to Z and ZC
@@ -152,7 +187,7 @@ xcopy_n_2    copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy_n_3    copy_n_d    drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_n_cas  mirror_p    casc_n      copy_n_d    VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xcopy_n_cas  mirror_p    casc_x      copy_n_d    VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy_p_0    copy_p_d    drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -168,14 +203,17 @@ xcopy_p_cas  mirror_n    casc_p      copy_p_d    VDD    sky130_fd_pr__pfet_01v8_
 * NMOS crossing mirror, 1:1:1, four units a side
 * four lvt units a side at 1 uA keep the diode near 0.5 V; l=4 puts its
 * pole above 5 MHz, under 1 degree at 50 kHz
-xdio_n_0     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xdio_n_0     dio_nd      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdio_n_1     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xdio_n_1     dio_nd      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdio_n_2     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xdio_n_2     dio_nd      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdio_n_3     mirror_n    mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xdio_n_3     dio_nd      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode cascode, so the diode, Z and ZC drains all sit near 0.24 V
+xdio_n_cas   mirror_n    casc_x      dio_nd      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xz_n_0       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xz_n_1       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
@@ -185,27 +223,32 @@ xz_n_2       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_
 xz_n_3       z_sink      mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Z lands on the bank and is cascoded
-xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xz_n_cas     Z           casc_x      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ZC lands on the low-impedance X of S and needs no cascode
-xzc_n_0      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+* ZC is cascoded only so that its drains match those of Z and the diode
+xzc_n_0      zc_sink     mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzc_n_1      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xzc_n_1      zc_sink     mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzc_n_2      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xzc_n_2      zc_sink     mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzc_n_3      ZC          mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xzc_n_3      zc_sink     mirror_n    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzc_n_cas    ZC          casc_x      zc_sink     VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS crossing mirror, 1:1:1, four units a side
-xdio_p_0     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xdio_p_0     dio_pd      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdio_p_1     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xdio_p_1     dio_pd      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdio_p_2     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xdio_p_2     dio_pd      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdio_p_3     mirror_p    mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xdio_p_3     dio_pd      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode cascode, so all three PMOS drains sit near 1.47 V
+xdio_p_cas   mirror_p    casc_p      dio_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 xz_p_0       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xz_p_1       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
@@ -216,14 +259,16 @@ xz_p_3       z_src       mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xzc_p_0      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xzc_p_0      zc_src      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzc_p_1      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xzc_p_1      zc_src      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzc_p_2      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xzc_p_2      zc_src      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzc_p_3      ZC          mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xzc_p_3      zc_src      mirror_p    VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzc_p_cas    ZC          casc_p      zc_src      VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * -----------------------------------------------------------------------------
 * Flipped voltage follower, Z to W

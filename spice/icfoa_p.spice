@@ -42,14 +42,27 @@ xrep_link_p  link_bias_p link_bias_p rep_p       VDD    sky130_fd_pr__pfet_01v8_
 xrep_out_p   rep_p       rep_p       VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* link sink reference
+* The sink copies a PMOS unit as the link source does, so the two cancel and
+* no offset current reaches drive_n. Any offset current there leaves the input
+* pairs unbalanced, and the pairs then turn the signal into second harmonic.
+* The upper diode holds the PMOS drain near drive_p, and the lvt units hold the
+* sink gate at the drive_n level.
+xlink_rsrc   link_top    bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlink_rtop   link_top    link_top    link_ref    VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_ref_0  link_ref    link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_ref_1  link_ref    link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * cascode biases
-* the NMOS stack puts the Z sink drain near the X level, so the two sinks match
-xcas_n_src   casc_n      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+* a narrow long diode sets the output NMOS drains near 0.24 V
+xcas_x_src   casc_x      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcas_n_top   casc_n      casc_n      casc_n_mid  VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcas_n_bot   casc_n_mid  casc_n_mid  VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_x_dio   casc_x      casc_x      VSS         VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * narrow diode against wide cascodes leaves about 0.35 V on the PMOS sources
 xcas_p_snk   casc_p      IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,10 +95,24 @@ xin_xr       drive_n     VCM         tail_x      tail_x sky130_fd_pr__pfet_01v8_
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load mirror
-xload_in     sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
-xload_out    drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
+* lvt units at the density of the output NMOS, so sum sits at the level of
+* drive_n and both pair drains see the same voltage at rest
+xload_in_0   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_in_1   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_in_2   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_in_3   sum         sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_0  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_1  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_2  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out_3  drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Class-AB X stage
@@ -95,8 +122,10 @@ xload_out    drive_n     sum         VSS         VSS    sky130_fd_pr__nfet_01v8 
 * 0.5 uA through the link, split evenly at rest
 xlink_src    drive_p     bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
-xlink_snk    drive_n     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=2 l=4 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlink_snk_0  drive_n     link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_snk_1  drive_n     link_ref    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_n      drive_p     link_bias_n drive_n     VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5
@@ -106,13 +135,13 @@ xlink_p      drive_n     link_bias_p drive_p     VDD    sky130_fd_pr__pfet_01v8_
 * four units a side, 1 uA at rest: against the 0.65 uA peak X current the pair
 * stays near class A, and four times the gm of one unit lifts the X loop's
 * DC gain into the 80 kohm of R4 from about 18 to 80
-xout_n_0     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_0     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_n_1     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_1     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_n_2     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_2     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_n_3     X           drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xout_n_3     out_nd      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_p_0     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,14 +151,20 @@ xout_p_2     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_p_3     out_pd      drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascoded like the Z source, so both PMOS see the same drain voltage
+* output cascodes
+* Both sides are cascoded like their copies, so the copies convey the X current
+* without an error from the X swing on the output drains.
+xout_n_cas   X           casc_x      out_nd      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
 * Miller capacitor with a series resistor that moves its zero into the left half plane
+* A longer resistor flattens the loop gain past the output pole and costs
+* phase margin, so it is kept at l=150.
 xcomp_c      drive_n     comp                           sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
+xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=150
 
 * -----------------------------------------------------------------------------
 * Z output
@@ -144,7 +179,7 @@ xz_n_2       z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xz_n_3       z_sink      drive_n     VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz_n_cas     Z           casc_n      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xz_n_cas     Z           casc_x      z_sink      VSS    sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xz_p_0       z_src       drive_p     VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -162,12 +197,13 @@ xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_
 * -----------------------------------------------------------------------------
 
 * follower
-* own p-well at W, weak inversion for gm
-xbuf         VDD         Z           W           W      sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10
-+ ad=14.5 as=17.4 pd=102.9 ps=123.48
+* own p-well at W, weak inversion for gm. R5/2 loads BP with 6 uS, and a
+* loaded gain of 0.97 at fast needs about 210 uS. l=1 halves the gds of l=0.5.
+xbuf         VDD         Z           W           W      sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20
++ ad=29.0 as=31.9 pd=205.8 ps=226.38
 
 * sink
-* 15 uA in 20 three-unit devices
+* 20 uA in 27 three-unit devices
 xbuf_snk_0   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
 xbuf_snk_1   buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
@@ -208,6 +244,20 @@ xbuf_snk_18  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8 
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
 xbuf_snk_19  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_20  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_21  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_22  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_23  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_24  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_25  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_26  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8     w=3 l=4 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * sink cascode
 * lvt on the IB gate voltage leaves about 0.15 V on the sink
@@ -215,11 +265,11 @@ xbuf_cas     W           IB          buf_cas     VSS    sky130_fd_pr__nfet_01v8_
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * well junctions of the follower
-* p-well 20 x 20 um in a deep n-well 24 x 24 um, carried as capacitance at
+* p-well 30 x 20 um in a deep n-well 34 x 24 um, carried as capacitance at
 * the working reverse bias from the kit's pw2dn and ps2dn models. The diodes
 * themselves, with areas in um2, get a series resistance near 60 pohm, which
 * makes ngspice report false microampere currents and transient noise on W.
-cbuf_pw      W           VDD      125f
-cbuf_dn      VSS         VDD      80f
+cbuf_pw      W           VDD      190f
+cbuf_dn      VSS         VDD      110f
 
 .ends icfoa_p

@@ -97,3 +97,42 @@ targets by 5 to 8 % with a 3 % second harmonic: the class-AB output pairs ran
 at 0.25 uA against a 0.65 uA peak, and the X loop's DC gain into R4 was only
 about 18. Output pairs, copies and crossing mirrors are now four units a
 side, 1 uA at rest, which raised the DC gain to about 80 and THD to -43 dB.
+
+## 14 Offset current at drive_n
+
+With the output pairs at 1 uA the X stage still showed a 6.4 mV offset,
+which the input pairs turned into second harmonic because their gm moves
+with the signal. The pair drains sat at different levels (sum 0.685 V,
+drive_n 0.53 V), the load mirror's Vds differed, and the link sink (from IB)
+did not equal the link source (from bias_p). The load mirror is now lvt
+units at the output NMOS density, and the link sink is mirrored from a PMOS
+unit like the link source, which leaves about 0.2 mV.
+
+## 15 Copies that did not convey alike
+
+The n and p chains of icfoa_n copied the X current with different ratios,
+because the crossing-mirror diodes, Z and ZC sat at different drain
+voltages, and the Z sink cascode of stage B sat in triode with Z at X of S.
+The even-order content of the two halves then did not cancel. The output
+NMOS, every copy and both crossing mirrors now have cascodes from one bias
+(casc_x), so every drain in a chain sits at the same level.
+
+## 16 Miller resistor too long
+
+A 300 um res_high_po in series with the Miller capacitor flattened the loop
+gain past the output pole, and with the cascodes added the margin of S fell
+to 43 degrees. At 150 um the margin is back above 54 degrees at tt and 48 at
+slow, with the same loop gain at f0.
+
+## 17 Short cascodes with a false start
+
+Cascodes of w=2 l=0.5 gave the best THD at tt (-52.7 dB), but at fast the
+transient settled from a false state (BP 0.84 V) and at slow_rlow the
+operating point failed to converge. All NMOS cascodes stay at w=4 l=1.
+
+## 18 Output buffer of S short of gain at fast
+
+The BP follower's loaded gain read 0.965 at fast, under the 0.97 that the
+resonator needs. R5/2 loads BP with 6 uS against about 300 uS of follower
+gm. The follower is now w=200 l=1 at 20 uA, which reads 0.974 at fast in a
+block deck.
