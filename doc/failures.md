@@ -136,3 +136,10 @@ The BP follower's loaded gain read 0.965 at fast, under the 0.97 that the
 resonator needs. R5/2 loads BP with 6 uS against about 300 uS of follower
 gm. The follower is now w=200 l=1 at 20 uA, which reads 0.974 at fast in a
 block deck.
+
+## 19 Margin of S at slow_rlow
+
+The X loop of S read 42 degrees at slow_rlow, where the low poly corner
+shortens the Miller resistor and moves its zero up. Its Miller capacitor is
+now 18 um square (about 0.65 pF), which gives 61 degrees at slow_rlow and 62
+to 78 degrees at the other corners, with THD at tt unchanged.
