@@ -117,5 +117,8 @@ now covers it.
        resistance and the replica loop gain highest.
      - stability, THD
      - ff at -40 C with passives high and low is added to the crossings run
-       by hand for thd and replica.
-     - hand-run crossings (see the closing record)
+       by hand for thd and replica (`make crossings`). Both hold: THD -50.3
+       and -56.9 dB at fast_cold, -53.2 and -59.0 dB at fast_cold_rhigh
+       (50 kHz and 12.5 kHz ranges), replica margin 86.8 and 54.3 degrees.
+     - `signoff sim crossings/kimos_crossings.toml thd` and `replica` with
+       `--corner fast_cold` and `--corner fast_cold_rhigh`, 2026-12-25
