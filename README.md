@@ -20,11 +20,51 @@ kimos is a tunable MOS-C band-pass filter IP on SKY130 for the analog front end 
 
 ## 2 Results
 
-RUN_SENTENCE
+The figures below come from one run of `signoff run signoff/kimos.toml` at commit aa6ea57 on 2026-12-25, which took 17 minutes on 8 cores and ended SIGNOFF OPEN. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples at tt. The table was typed out from that run's figures by tools/results_table.py.
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | Worst of the run | Where |
+|---|---|---|---|---|---|
+| Centre frequency, 12.5 kHz range, after trim | at least 11500, at most 13500 | Hz | 12703 | 13164 | slow_rlow |
+| Centre frequency, 50 kHz range, after trim | at least 46000, at most 54000 | Hz | 49425 | 47666 | slow_hot |
+| Centre frequency, 12.5 kHz range, after trim, within 4 % | at least 12000, at most 13000 | Hz | 12703 | 13164 | slow_rlow |
+| Centre frequency, 50 kHz range, after trim, within 4 % | at least 48000, at most 52000 | Hz | 49425 | 47666 | slow_hot |
+| Centre frequency, 12.5 kHz range, mid-scale trim code | no limit | Hz | 11961 | 10114 to 16935 | all |
+| Centre frequency, 50 kHz range, mid-scale trim code | no limit | Hz | 46527 | 39442 to 65761 | all |
+| Quality factor, 12.5 kHz range | at least 1.7, at most 2.3 |  | 1.996 | 2.021 | slow_hot |
+| Quality factor, 50 kHz range | at least 1.7, at most 2.3 |  | 2.025 | 2.114 | slow_hot |
+| Band-pass gain at f0, 12.5 kHz range | at least -1.5, at most 1.5 | dB | -0.06484 | -0.1089 | fast |
+| Band-pass gain at f0, 50 kHz range | at least -1.5, at most 1.5 | dB | 0.06986 | 0.4795 | slow_hot |
+| Quality factor, 12.5 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.876 to 2.033 | 1.876 | tt sample 2 |
+| Quality factor, 50 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.867 to 2.058 | 1.867 | tt sample 2 |
+| Band-pass gain at f0, 12.5 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.638 to 0.6223 | -0.638 | tt sample 2 |
+| Band-pass gain at f0, 50 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.6831 to 0.7258 | 0.7258 | tt sample 6 |
+| THD, 100 mVpp at f0, 12.5 kHz range | at most -45 | dB | -58.53 | -49.23 | slow |
+| THD, 100 mVpp at f0, 50 kHz range | at most -45 | dB | -53.24 | -48.94 | slow |
+| THD, 100 mVpp at f0, 12.5 kHz range, stretch | at most -55 | dB | -58.53 | -49.23 | slow |
+| THD, 100 mVpp at f0, 50 kHz range, stretch | at most -55 | dB | -53.24 | -48.94 | slow |
+| THD, 100 mVpp at f0, 12.5 kHz range, mismatch | at most -45 | dB | -57.39 to -47.24 | -47.24 | tt sample 7 |
+| THD, 100 mVpp at f0, 50 kHz range, mismatch | at most -45 | dB | -61.09 to -46.13 | -46.13 | tt sample 7 |
+| Output noise f0/2 to 2f0 over gain at f0, 12.5 kHz range | at most 50 | uV | 82.69 | 82.69 | tt |
+| Output noise f0/2 to 2f0 over gain at f0, 50 kHz range | at most 50 | uV | 143.7 | 143.7 | tt |
+| Supply current, both ranges | at most 200 | uA | 71.09 | 71.09 | tt |
+| Phase margin, summing stage in its resistor feedback | at least 45 | deg | 74.23 | 61.31 | slow_rlow |
+| Phase margin, integrator in its resistor feedback | at least 45 | deg | 61.85 | 54.04 | slow_rlow |
+| Phase margin, feedback stage in its resistor feedback | at least 45 | deg | 92.66 | 78.66 | fast |
+| Phase margin, Vc replica loop, trim codes 0 and 31 | at least 45 | deg | 88.85 | 77.44 | slow |
+| VDD minus Vc, trim codes 0 and 31 | at least 0.2 | V | 0.58 | 0.2234 | slow_hot |
+| Supply ramp to Vc within 1 %, from Vc at 0 and at VDD | at most 500 | us | 32.08 | 40.42 | slow_hot |
+| Rejection of the other carrier, mid-scale trim | at least 15 | dB | 16.77 | 16.77 | tt |
+| Gain at the selected carrier, mid-scale trim | at least -2, at most 1.5 | dB | -0.134 | -0.134 | tt |
+| Rejection of the other carrier, after trim | at least 15 | dB | 17.33 | 16.75 | slow_rlow |
+| Gain at the selected carrier, after trim | at least -2, at most 1.5 | dB | 0.111 | 0.132 | slow |
+| Model centre frequency against the transistors | at least -3, at most 3 | % | not built | | |
+| Control logic self-checking bench, failed checks | at most 0 |  | not built | | |
+| Control logic outputs unknown after reset | at most 0 |  | not built | | |
+| Control logic worst setup slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
+| Control logic worst hold slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
+| Control logic routing and DRC violations | at most 0 |  | not built | | |
 
-The output noise misses its limit. The stages' own output pairs, copies and crossing mirrors run at 1 uA for distortion, and their current noise now dominates (stage A alone gives NOISE_A uV in the 50 kHz range). Every row not met and every part not built yet is listed in signoff/pending, and the attempts on the missed rows are recorded in doc/attempts.
+The output noise misses its limit. The stages' own output pairs, copies and crossing mirrors run at 1 uA for distortion, and their current noise now dominates (stage A alone gives 115 uV in the 50 kHz range). Every row not met and every part not built yet is listed in signoff/pending, and the attempts on the missed rows are recorded in doc/attempts.
 
 The corners ff at -40 C with passives low and high, which the specification's ranges allow but the sign-off list does not hold, were run by hand (`make crossings`). THD reads -50.3 and -56.9 dB at fast_cold and -53.2 and -59.0 dB at fast_cold_rhigh (50 kHz and 12.5 kHz ranges), and the replica loop keeps 86.8 and 54.3 degrees of phase margin.
 

@@ -15,3 +15,8 @@ noise bench at tt (`signoff sim signoff/kimos.toml noise --corner tt
 The stages' own devices now dominate. The output pairs, their copies and the
 crossing mirrors all carry 1 uA at rest, and each one's current noise reaches
 Z, while the plan allocates 0.25 to 0.5 pA/rtHz to each stage.
+
+The full run of `signoff run signoff/kimos.toml` at commit aa6ea57 reads
+143.7 uV in the 50 kHz range and 82.7 uV in the 12.5 kHz range, with stage A
+at 115.1, stage B at 73.7 and stage S at 39.0 uV in the 50 kHz range. Both
+rows stay in signoff/pending with these figures.
