@@ -8,7 +8,7 @@ import pytest
 
 import noise_blocks
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CASES = os.environ["KIMOS_CASES"]  # written by conftest.py from tests/cases/make_cases.py
 
 
 def test_total_over_gain_and_blocks():

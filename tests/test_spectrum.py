@@ -9,7 +9,7 @@ import pytest
 
 import spectrum
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CASES = os.environ["KIMOS_CASES"]  # written by conftest.py from tests/cases/make_cases.py
 
 
 def stem(name):

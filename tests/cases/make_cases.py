@@ -2,9 +2,15 @@
 # -----------------------------------------------------------------------------
 # make_cases.py  Generator of the synthetic waveform and noise cases
 # -----------------------------------------------------------------------------
-"""Writes the case files beside it. Run from this folder: python3 make_cases.py"""
+"""Writes the case files into a folder: python3 make_cases.py FOLDER.
+
+The tests call write_all() into a temporary folder, so no case file is
+committed; this generator is their only source.
+"""
 
 import math
+import os
+import sys
 
 F0 = 10e3
 STEP = 1.0 / (F0 * 64)
@@ -27,7 +33,7 @@ def write(name, columns, rows):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def main():
+def write_cases():
     times = [k * STEP for k in range(int(round(TSTOP / STEP)) + 1)]
     meta = f"f0 {F0:g}\ntstop {TSTOP:.9g}\n"
 
@@ -86,5 +92,15 @@ def write_noise():
     open("noise_garbled.meta", "w").write("band 50k f0 50000 gain 0.5\n")
 
 
+def write_all(directory):
+    """Writes every case into directory, which must exist."""
+    here = os.getcwd()
+    os.chdir(directory)
+    try:
+        write_cases()
+    finally:
+        os.chdir(here)
+
+
 if __name__ == "__main__":
-    main()
+    write_all(sys.argv[1])

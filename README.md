@@ -107,7 +107,7 @@ The files are laid out as follows.
 | flow/ | Yosys synthesis of kimos_ctrl to sky130_fd_sc_hd |
 | benches/ | ngspice decks of the sign-off benches |
 | tools/ | trim search and trimmed benches, FFT and THD, noise split, KHN equations, netlist writer, results table |
-| tests/ | pytest tests, with self-made cases in tests/cases and the planted fault in tests/faults |
+| tests/ | pytest tests, with the generator of their self-made cases in tests/cases (the cases are written for each run, not committed) and the planted fault in tests/faults |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | crossings/ | the configuration of the hand-run corner crossings |
 | doc/ | design review table, failure log, recorded attempts |

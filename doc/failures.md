@@ -143,3 +143,11 @@ The X loop of S read 42 degrees at slow_rlow, where the low poly corner
 shortens the Miller resistor and moves its zero up. Its Miller capacitor is
 now 18 um square (about 0.65 pF), which gives 61 degrees at slow_rlow and 62
 to 78 degrees at the other corners, with THD at tt unchanged.
+
+## 20 Generated test cases committed
+
+The synthetic waveform and noise cases were committed as files beside their
+generator, and the noise cases were in ngspice's raw format, which the
+project does not commit. The tests now have tests/cases/make_cases.py write
+every case into a temporary folder for each pytest run, and only the
+generator is committed.
