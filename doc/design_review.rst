@@ -101,9 +101,10 @@ now covers it.
      - One code chosen from the larger error of the two ranges. Bottom-plate
        capacitance to substrate is modelled in capbank (0.3 pF per switched
        unit). The range ratio enters the centre-frequency budget as its own
-       term: at tt and code 13 the 50 kHz range sits 2.7 % below four times
-       the 12.5 kHz range (ac bench, 47236 Hz and 12134 Hz), and the one
-       trimmed code splits that error between the two ranges.
+       term: at tt and code 13 the 50 kHz range sits 2.8 % below four times
+       the 12.5 kHz range (46527 Hz and 11961 Hz in the ac bench of the
+       full sign-off run at commit aa6ea57), and the one trimmed code splits
+       that error between the two ranges.
      - trim rows; the search test of the larger error
    * - 12
      - The flipped voltage follower of stage A has its own shunt loop, which
