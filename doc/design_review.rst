@@ -28,8 +28,8 @@ now covers it.
      - Buffers with a loaded gain of at least 0.97 at every corner, a
        follower with body tied to source in deep n-well for S and a flipped
        voltage follower for A.
-     - trim and q rows; the ac bench prints both buffer gains beside the
-       KHN check
+     - buffer_gain_s and buffer_gain_a, the project's own rows on the loop
+       bench's loaded gains at every corner; trim and q rows
    * - 2
      - The peak current in R4 and the net X current of S and B is 50 mV/R.
        A class-A X stage biased at 0.48 uA runs at 65 % modulation.

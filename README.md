@@ -66,7 +66,9 @@ The figures below come from one run of `signoff run signoff/kimos.toml` at commi
 
 The output noise misses its limit. The stages' own output pairs, copies and crossing mirrors run at 1 uA for distortion, and their current noise now dominates (stage A alone gives 115 uV in the 50 kHz range). Every row not met and every part not built yet is listed in signoff/pending, and the attempts on the missed rows are recorded in doc/attempts.
 
-The stretch rows, which the specification prints and gates nothing on, are missed in that run. After trim the centre frequency reads 13164 Hz in the 12.5 kHz range at slow_rlow and 47666 Hz in the 50 kHz range at slow_hot, against 4 %. The code is chosen once at 27 C and 1.8 V (code 28 for ss with the passives low, where the two ranges read 12675 Hz and 49157 Hz), so the range ratio term of 2.8 % and the drift of the trimmed filter from 27 C to -40 C (+3.9 %) and to 85 C (-3.0 %) add up past the stretch window, but stay inside the 8 % rows. THD reaches -49.2 and -48.9 dB at slow against the -55 dB stretch; the attempts are in doc/attempts.
+The project adds two rows of its own for the design review's buffer case: each buffer in the resonator must keep a loaded gain of at least 0.97 at every corner. In the clean-clone CI run at commit 1526d49 (2026-12-25, same circuit as aa6ea57) the loop bench reads 0.976 (BP buffer of S) and 0.985 (LP buffer of A) at tt, and at worst 0.971 and 0.983 at slow_hot.
+
+The stretch rows, which the specification prints and gates nothing on, are missed in the run of the table. After trim the centre frequency reads 13164 Hz in the 12.5 kHz range at slow_rlow and 47666 Hz in the 50 kHz range at slow_hot, against 4 %. In the trim search's log of that CI run, the code is chosen once at 27 C and 1.8 V (code 28 for ss with the passives low, where the two ranges read 12675 Hz and 49157 Hz), so the range ratio term of 2.8 % and the drift of the trimmed filter from 27 C to -40 C (+3.9 %) and to 85 C (-3.0 %) add up past the stretch window, but stay inside the 8 % rows. THD reaches -49.2 and -48.9 dB at slow against the -55 dB stretch; the attempts are in doc/attempts.
 
 The corners ff at -40 C with passives low and high, which the specification's ranges allow but the sign-off list does not hold, were run by hand (`make crossings`). THD reads -50.3 and -56.9 dB at fast_cold and -53.2 and -59.0 dB at fast_cold_rhigh (50 kHz and 12.5 kHz ranges), and the replica loop keeps 86.8 and 54.3 degrees of phase margin.
 
