@@ -51,14 +51,29 @@ crossings: $(CTRL)
 	  done; \
 	done 2>&1 | tee build/crossings/crossings.log
 
+# ------------------------------------------------------------------ layout
+
+.PHONY: layout extract
+
+layout:
+	mkdir -p build/layout doc/plots
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  flow/layout/stage_s.tcl </dev/null
+	klayout -zz -r flow/layout/plot.py \
+	  -rd gds=build/layout/stage_s.gds -rd png=doc/plots/stage_s_layout.png
+
+extract: layout
+	$(SIGNOFF) extract signoff/stage_s.toml
+	$(SIGNOFF) sim signoff/stage_s.toml stage_s --corner tt
+
 # ------------------------------------------------------------------ tests and sign-off
 
 test: pytest signoff
 
-pytest: $(CTRL)
+pytest: $(CTRL) layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL)
+signoff: $(CTRL) layout
 	status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,8 +1,8 @@
-* carrier.sp  kimos two-carrier selection at code 13, both ranges
+* carrier.sp  kimos two-carrier selection at code 15, both ranges
 .include $ROOT/spice/vc_loop.spice
 .include $ROOT/spice/kimos.spice
 .include $ROOT/build/ctrl/kimos_ctrl.spice
-.param code = 13
+.param code = 15
 .param rsel = 0
 .include $ROOT/benches/supply.spice
 .include $ROOT/benches/fixture.spice

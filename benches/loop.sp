@@ -2,7 +2,7 @@
 .include $ROOT/spice/vc_loop.spice
 .include $ROOT/spice/kimos.spice
 .include $ROOT/build/ctrl/kimos_ctrl.spice
-.param code = 13
+.param code = 15
 .param rsel = 0
 .include $ROOT/benches/supply.spice
 .include $ROOT/benches/fixture.spice

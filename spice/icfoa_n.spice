@@ -9,7 +9,7 @@
 * that sources into them, so Iz = Izc = -Ix. No node has a time constant
 * slower than the X loop.
 
-.subckt icfoa_n Y X XS Z ZC W F FS VCM IB VDD VSS
+.subckt icfoa_n Y X XS Z ZC W F FS PARK VCM IB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -305,6 +305,14 @@ xfvf_sh      W           FS          VSS         VSS    sky130_fd_pr__nfet_01v8 
 
 * dominant pole of the local loop
 xfvf_cc      F           VSS                            sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* park level replica
+* the input device's density at 0.5 uA, its gate and drain on PARK, sits one
+* follower Vgs above W, the DC level of Z. The bank parks its open units on it.
+xpark_src    PARK        bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpark_rep    PARK        PARK        W           W      sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * well junctions of the input device
 * p-well about 16 x 16 um in a deep n-well about 20 x 20 um, carried as

@@ -2,7 +2,7 @@
 * icfoa_p.spice  ICFOA+ with class-AB X stage and follower buffer
 * -----------------------------------------------------------------------------
 
-.subckt icfoa_p Y X XS Z W VCM IB VDD VSS
+.subckt icfoa_p Y X XS Z W PARK VCM IB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -265,12 +265,15 @@ xbuf_snk_26  buf_cas     IB          VSS         VSS    sky130_fd_pr__nfet_01v8 
 xbuf_cas     W           IB          buf_cas     VSS    sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5
 + ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* well junctions of the follower
-* p-well 30 x 20 um in a deep n-well 34 x 24 um, carried as capacitance at
-* the working reverse bias from the kit's pw2dn and ps2dn models. The diodes
-* themselves, with areas in um2, get a series resistance near 60 pohm, which
-* makes ngspice report false microampere currents and transient noise on W.
-cbuf_pw      W           VDD      190f
-cbuf_dn      VSS         VDD      110f
+* park level replica
+* a 21st follower finger at the same density, its gate and drain on PARK,
+* sits one follower Vgs above W, the DC level of Z. The bank parks its open
+* units on it.
+xpark_src_a  PARK        bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpark_src_b  PARK        bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpark_rep    PARK        PARK        W           W      sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends icfoa_p

@@ -22,19 +22,14 @@ xloop VC VCS VCM IB_LOOP
 + VDD VSS vc_loop
 
 * stage S, summing and first integrator
-xs IN X_S XS_S Z_S BP VCM IB_S VDD VSS icfoa_p
-xc1 Z_S RANGE_ON VDD VSS capbank
-
-* R1, four units from X of S to IN
-xr1a X_S R1_1 VC VCM VDD VSS mosres
-xr1b R1_1 R1_2 VC VCM VDD VSS mosres
-xr1c R1_2 R1_3 VC VCM VDD VSS mosres
-xr1d R1_3 IN VC VCM VDD VSS mosres
+* R1 is inside stage_s, four units from X of S to IN
+xs IN X_S XS_S Z_S BP PARK_S VC VCM IB_S VDD VSS stage_s
+xc1 Z_S PARK_S RANGE_ON RANGE_OFF VDD VSS capbank
 
 * stage A, second integrator and damping
 * ZC carries -Ix like Z, so the damping current adds at X of S
-xa BP X_A XS_A Z_A X_S LP F_A FS_A VCM IB_A VDD VSS icfoa_n
-xc2 Z_A RANGE_ON VDD VSS capbank
+xa BP X_A XS_A Z_A X_S LP F_A FS_A PARK_A VCM IB_A VDD VSS icfoa_n
+xc2 Z_A PARK_A RANGE_ON RANGE_OFF VDD VSS capbank
 
 * R5, four units from X of A to BP
 xr5a X_A R5_1 VC VCM VDD VSS mosres
@@ -44,13 +39,13 @@ xr5d R5_3 BP VC VCM VDD VSS mosres
 
 * stage B, low-pass feedback
 * its ZC returns to its own idle buffer output, a low-impedance dummy load
-xb LP X_B XS_B X_S ZC_B ZC_B F_B FS_B VCM IB_B VDD VSS icfoa_n
+xb LP X_B XS_B X_S ZC_B ZC_B F_B FS_B PARK_B VCM IB_B VDD VSS icfoa_n
 
 * R4, one unit from X of B to LP
 xr4 X_B LP VC VCM VDD VSS mosres
 
 * wire estimates
-* routing over the 0.16 mm2 bank area sets the larger values
+* routing over the 0.4 mm2 bank area sets the larger values
 cw_in     IN      VSS 0.10p
 cw_xs     X_S     VSS 0.20p
 cw_xa     X_A     VSS 0.20p
@@ -58,12 +53,12 @@ cw_xb     X_B     VSS 0.20p
 cw_zs     Z_S     VSS 0.15p
 cw_za     Z_A     VSS 0.15p
 cw_bp     BP      VSS 0.20p
+* p-well of the BP follower in its deep n-well, 30 x 20 um, at the working
+* reverse bias; the drawn core's extraction carries no well junctions
+cwell_bp  BP      VDD 0.19p
 cw_lp     LP      VSS 0.30p
 cw_zcb    ZC_B    VSS 0.02p
 cw_vc     VC      VSS 0.50p
-cw_r1_1   R1_1    VSS 0.01p
-cw_r1_2   R1_2    VSS 0.01p
-cw_r1_3   R1_3    VSS 0.01p
 cw_r5_1   R5_1    VSS 0.01p
 cw_r5_2   R5_2    VSS 0.01p
 cw_r5_3   R5_3    VSS 0.01p
@@ -72,6 +67,7 @@ cw_iba    IB_A    VSS 0.05p
 cw_ibb    IB_B    VSS 0.05p
 cw_ibl    IB_LOOP VSS 0.05p
 cw_ron    RANGE_ON VSS 0.10p
+cw_roff   RANGE_OFF VSS 0.10p
 cw_t1     T1      VSS 0.02p
 cw_t2     T2      VSS 0.02p
 cw_t3     T3      VSS 0.02p

@@ -2,7 +2,7 @@
 * vc_loop.spice  Replica loop that sets the MOS resistor gate Vc
 * -----------------------------------------------------------------------------
 *
-* Four mosres units (gates at VCS) and vc_ref carry equal currents into RB,
+* Eight mosres units (gates at VCS) and vc_ref carry equal currents into RB,
 * which is held at 2 VCM - V(RA), and the OTA moves VC until both drops agree.
 * VCS is tied to VC at the top level.
 
@@ -23,16 +23,25 @@ xmpo  ibo pb  VDD VDD sky130_fd_pr__pfet_01v8     w=6 l=8 nf=3 ad=1.16 as=1.16 p
 
 * ------------------------------------------------------- replica and reference
 
-* sense currents, about 0.3 uA each
+* sense currents, two of the reference diode's three fingers, 0.67 uA each
 * Their match sets the replica ratio, so both are long and placed side by side.
-xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* replica string, four units as in R1 and R5
+* replica string, eight units
+* 230 kohm at 0.67 uA drops 0.15 V, so the mirror amplifier's offset weighs
+* little against it, and the trim segments stay long enough for their
+* switches. At code 31 the drop grows to 0.23 V, and each end of the string
+* must stay within the unit's Vov of VCM. With 0.34 V there the RA end
+* pinched off and the mirror amplifier fell into a limit cycle.
 xu1   RA   ra1  VCS  VCM  VDD VSS mosres
 xu2   ra1  ra2  VCS  VCM  VDD VSS mosres
 xu3   ra2  ra3  VCS  VCM  VDD VSS mosres
-xu4   ra3  RB   VCS  VCM  VDD VSS mosres
+xu4   ra3  ra4  VCS  VCM  VDD VSS mosres
+xu5   ra4  ra5  VCS  VCM  VDD VSS mosres
+xu6   ra5  ra6  VCS  VCM  VDD VSS mosres
+xu7   ra6  ra7  VCS  VCM  VDD VSS mosres
+xu8   ra7  RB   VCS  VCM  VDD VSS mosres
 
 * trimmed reference
 xref  RR   RB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
@@ -41,54 +50,66 @@ xref  RR   RB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 * ------------------------------------------------------------ mirror amplifier
 
 * tails, the same unit as the sense currents
-xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * pairs, RA and RB against VCM
 * The RA and RB devices share the diode side, so yd balances when
 * V(RA) + V(RB) = 2 VCM. Each pair has its own n-well tied to its tail,
 * because the tails sit half a replica drop apart and a body effect would
 * make the two weak-inversion pairs unequal.
-xmd1a xd  RA  ta  ta  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmd1b yd  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmd2a xd  RB  tb  tb  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 64 um2 each keeps their offset near 0.5 mV, 0.3 % of the replica drop
+xmd1a xd  RA  ta  ta  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd1b yd  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd2a xd  RB  tb  tb  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load mirror
 * lvt keeps xd low, so the pairs stay saturated at fast, 85 C, where their
 * Vsg is only about 0.3 V.
-xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RB sink, two sense currents at the load density
-* The NMOS mirror is built of 1 um fingers and the PMOS mirror of 2 um
+* The NMOS mirror is built of 2 um fingers and the PMOS mirror of 2 um
 * fingers, because the narrow-width Vt shift breaks ratios of unequal widths.
 * yd then equals V(xd) in balance.
-xmns  RB  yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xmns  RB  yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* Miller compensation, 5 pF and about 100 kohm
-* RB carries about 3 pF of closed trim switches at code 0, so the sink pole
-* is low.
-* The series poly turns the right-half-plane zero of the sink into a
-* left-half-plane zero near that pole.
+* Miller compensation, 5 pF and about 0.7 Mohm
+* RB carries about 6 pF of closed trim switches at code 0, so the sink pole
+* is low. The series poly turns the right-half-plane zero of the sink into a
+* left-half-plane zero near that pole. With 100 kohm the sink loop peaked
+* near 200 kHz and lifted the replica loop past unity at fast, code 31.
 xcm1  yd   mz   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcm2  yd   mz   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xrz   mz   RB   VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+xrz   mz   RB   VSS  sky130_fd_pr__res_high_po w=0.35 l=700
 
 * ------------------------------------------------------- OTA and Vc decoupling
 
 xota  RA   RR   VC   ibo  VDD  VSS vc_ota
 
-* 20 pF on VC
+* 160 pF on VC
 * It sets the dominant pole of the replica loop and holds Vc against the
-* signal the unit gates couple into it.
-xcd1  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd2  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd3  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd4  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd5  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd6  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd7  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcd8  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* signal the unit gates couple into it. The replica string's channel
+* capacitance (about 16 pF) feeds Vc forward into RA and cancels the loop's
+* resistive path near 150 kHz, so the loop must cross over well below it at
+* code 31, where its gain is highest.
+xcd1   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd2   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd3   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd4   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd5   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd6   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd7   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd8   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd9   VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd10  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd11  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd12  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd13  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd14  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd15  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcd16  VC   VSS  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
 .ends vc_loop

@@ -10,7 +10,7 @@ five-step binary search and a sixth run at the neighbouring code. One code
 serves both ranges, so it is chosen from the larger error of the two. The
 benches then simulate at the corner itself.
 
-    kimos_bench.py ac       f0 at code 13, Q and gain at the worse of 13 and the trimmed code
+    kimos_bench.py ac       f0 at code 15, Q and gain at the worse of 15 and the trimmed code
     kimos_bench.py trim     f0 after trim
     kimos_bench.py thd      THD of 100 mVpp at the measured f0, trimmed code
     kimos_bench.py carrier  both carriers, trimmed code
@@ -31,7 +31,7 @@ LEVELS = ("spice/vc_loop.spice", "spice/kimos.spice", "build/ctrl/kimos_ctrl.spi
 TARGET = {"50k": 50e3, "12k5": 12.5e3}
 RANGE_SELECT = {"50k": 0, "12k5": 1}
 CODES = 32
-NOMINAL_CODE = 13
+NOMINAL_CODE = 15
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
@@ -179,7 +179,9 @@ vb b 0 0.495
 xunit a b vc vcm vdd 0 mosres
 vtop top 0 dc 0.5 ac 1
 vrange range 0 {range_level}
-xbank top range vdd 0 capbank
+vrange_off range_off 0 {range_off_level}
+vpark park 0 0.9
+xbank top park range range_off vdd 0 capbank
 
 .control
 set num_threads=1
@@ -198,6 +200,7 @@ def parts(workdir, header, band, vc):
     """Unit resistance at the loop's Vc and the bank of one range, for the KHN check."""
     deck = PARTS_DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], vc=vc,
                              range_level="{vdd}" if RANGE_SELECT[band] else "0",
+                             range_off_level="0" if RANGE_SELECT[band] else "{vdd}",
                              frequency=TARGET[band])
     return run(workdir, f"parts_{band}", deck, ["unit_r", "bank_c"])
 
@@ -311,7 +314,7 @@ def bench_ac(workdir):
 
 
 def khn_parts(workdir, header, figures):
-    """Print the code-13 parts (unit resistor, banks, buffer gains) as comments."""
+    """Print the code-15 parts (unit resistor, banks, buffer gains) as comments."""
     for band in TARGET:
         part = parts(workdir, header, band, figures[f"vc_{band}"])
         print(f"# khn {band} unit_r {part['unit_r']:.6g} bank_c {part['bank_c']:.6g} "

@@ -13,6 +13,7 @@ printed beside it as comments.
 import argparse
 import math
 import os
+import re
 import sys
 
 BLOCKS = (
@@ -22,6 +23,9 @@ BLOCKS = (
     ("xr1", "R1"), ("xr5", "R5"), ("xr4", "R4"),
     ("xloop", "replica loop"), ("xbias", "bias"), ("xctrl", "logic"),
 )
+
+
+GROUPS = 12
 
 
 class NoiseError(Exception):
@@ -72,19 +76,36 @@ def read_meta(path):
         raise NoiseError(f"{path}: expected band, f0 and gain") from None
 
 
-def block_of(name):
-    """Block of a generator named onoise_total.TYPE.xdut.INSTANCE..., or 'bench'."""
+def instances(name):
+    """Instance path of a generator below the top level, or None for the bench."""
     path = name.split(".")[2:]
     if path[:1] != ["xdut"]:
+        return None
+    return [instance for instance in path[1:] if instance.startswith("x") and instance != "xopen"]
+
+
+def block_of(name):
+    """Block of a generator named onoise_total.TYPE.xdut.INSTANCE..., or 'bench'."""
+    path = instances(name)
+    if path is None:
         return "bench"
-    for instance in path[1:]:
-        if instance == "xopen":
-            continue
+    if path[:2] and path[0] == "xs" and len(path) > 1 and path[1].startswith("xr1"):
+        return "R1"
+    for instance in path[:1]:
         for prefix, block in BLOCKS:
             if instance == prefix or (prefix in ("xr1", "xr5") and instance.startswith(prefix)):
                 return block
         return "other"
     return "other"
+
+
+def group_of(name):
+    """Device group of a generator: its block and its device name without the unit index."""
+    block = block_of(name)
+    path = instances(name)
+    if not path or block.startswith("R") or len(path) < 2:
+        return block, ""
+    return block, re.sub(r"(_\d+|_[ab])$", "", path[-1])
 
 
 def split(contributions):
@@ -97,23 +118,30 @@ def split(contributions):
         raise NoiseError("no contributions (the noise run needs its points-per-summary argument)")
     leaves = [name for name in names if not any(other.startswith(name + ".") for other in names)]
     shares = {}
+    groups = {}
     for name in leaves:
         block = block_of(name)
         shares[block] = shares.get(block, 0.0) + contributions[name] ** 2
+        group = group_of(name)
+        groups[group] = groups.get(group, 0.0) + contributions[name] ** 2
     summed = math.sqrt(sum(shares.values()))
     if total <= 0 or abs(summed / total - 1.0) > 0.01:
         raise NoiseError(f"contributions add to {summed:.4g} V, total is {total:.4g} V")
-    return total, {block: math.sqrt(value) for block, value in shares.items()}
+    return (total, {block: math.sqrt(value) for block, value in shares.items()},
+            {group: math.sqrt(value) for group, value in groups.items()})
 
 
 def report(directory, band_stem):
     band, f0, gain = read_meta(os.path.join(directory, band_stem + ".meta"))
     if gain <= 0:
         raise NoiseError(f"{band_stem}: gain {gain}")
-    total, shares = split(read_raw(os.path.join(directory, band_stem + ".raw")))
+    total, shares, groups = split(read_raw(os.path.join(directory, band_stem + ".raw")))
     lines = [f"noise_{band}_uv = {total / gain * 1e6:.4f}"]
     for block, value in sorted(shares.items(), key=lambda item: -item[1]):
         lines.append(f"# {band} range, {block}: {value / gain * 1e6:.3f} uV")
+    ranked = sorted(((key, value) for key, value in groups.items() if key[1]), key=lambda item: -item[1])
+    for (block, group), value in ranked[:GROUPS]:
+        lines.append(f"# {band} range, {block} {group}: {value / gain * 1e6:.3f} uV")
     lines.append(f"# {band} range, f0 {f0:.1f} Hz, gain {gain:.4f}")
     return lines
 
