@@ -2,6 +2,7 @@
 # Makefile  Build, simulation and sign-off of the kimos filter
 # -----------------------------------------------------------------------------
 
+SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 PYTHON   ?= python3
@@ -31,25 +32,40 @@ $(CTRL): build/ctrl/kimos_ctrl.json tools/cells_to_spice.py
 
 # ------------------------------------------------------------------ simulation
 
-typ: $(CTRL)
-	$(SIGNOFF) sim signoff/kimos.toml ac --corner tt --samples 0
-	$(SIGNOFF) sim signoff/kimos.toml supply --corner tt --samples 0
+# signoff sim exits non-zero when a run fails or leaves a figure unmeasured
+SIM = $(SIGNOFF) sim
 
-corners: $(CTRL)
+typ: $(CTRL) layout
+	$(SIM) signoff/kimos.toml ac --corner tt --samples 0
+	$(SIM) signoff/kimos.toml supply --corner tt --samples 0
+
+corners: $(CTRL) layout
 	mkdir -p build/corners
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/kimos.toml ac --corner $$corner || exit 1; \
-	  $(SIGNOFF) sim signoff/kimos.toml supply --corner $$corner --samples 0 || exit 1; \
-	done 2>&1 | tee build/corners/corners.log
+	set -o pipefail; { \
+	  status=0; \
+	  for corner in $(CORNERS); do \
+	    $(SIM) signoff/kimos.toml ac --corner $$corner || status=1; \
+	    $(SIM) signoff/kimos.toml supply --corner $$corner --samples 0 || status=1; \
+	  done; \
+	  $(SIM) crossings/kimos_crossings.toml overload --corner tt --samples 0 || status=1; \
+	  exit $$status; \
+	} 2>&1 | tee build/corners/corners.log
 
 # corners that the specification's ranges allow beyond the sign-off list
-crossings: $(CTRL)
+crossings: $(CTRL) layout
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  for bench in replica thd loop; do \
-	    $(SIGNOFF) sim crossings/kimos_crossings.toml $$bench --corner $$corner --samples 0; \
+	set -o pipefail; { \
+	  status=0; \
+	  for corner in $(CROSSINGS); do \
+	    for bench in replica thd loop; do \
+	      $(SIM) crossings/kimos_crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+	    done; \
 	  done; \
-	done 2>&1 | tee build/crossings/crossings.log
+	  for corner in fast_cold_rhigh slow_hot_rhigh; do \
+	    $(SIM) crossings/kimos_crossings.toml trim --corner $$corner --samples 8 || status=1; \
+	  done; \
+	  exit $$status; \
+	} 2>&1 | tee build/crossings/crossings.log
 
 # ------------------------------------------------------------------ layout
 

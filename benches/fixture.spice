@@ -18,7 +18,11 @@ vcm   vcm 0 0.5
 ibias vdd ibias 2u
 
 * range and trim pins
-erange range 0 vdd 0 {rsel}
+* RANGE steps from rsel by rflip at tflip with a 1 us edge, for the range
+* bench. Every other bench keeps rflip at 0.
+.param rflip = 0
+.param tflip = 1
+brange range 0 v = v(vdd)*({rsel} + {rflip}*min(max((time - {tflip})/1u, 0), 1))
 etrim0 trim0 0 vdd 0 {trim_b0}
 etrim1 trim1 0 vdd 0 {trim_b1}
 etrim2 trim2 0 vdd 0 {trim_b2}

@@ -48,8 +48,9 @@ def test_sign_of_gain():
 KHN_LINE = re.compile(r"# khn (\w+) unit_r (\S+) bank_c (\S+) g_s (\S+) g_a (\S+) f0 (\S+) q (\S+)")
 
 
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
 def test_against_ac_bench():
+    # a missing signoff is a failure, never a skip
+    assert shutil.which("signoff") is not None, "signoff is not installed"
     result = subprocess.run(["signoff", "sim", "signoff/kimos.toml", "ac", "--corner", "tt",
                              "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     log = os.path.join(ROOT, "build/signoff/kimos.sim.ac/spec/ac/tt/command.log")

@@ -2,44 +2,54 @@
 # test_trim_search.py  Trim search and worst-case picks
 # -----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 import kimos_bench
 
 
-def fake_filter(scale):
-    """f0 of both ranges for a chip whose RC product is scale times nominal."""
+def fake_filter(scale, bend=0.0):
+    """f0 of both ranges for a chip whose RC product is scale times nominal.
+
+    bend adds a resistance error that grows with the distance from code 15,
+    as the ladder's switches and the units' Vov do.
+    """
     def simulate(code):
-        resistance = 0.75 + 0.0194 * code
-        factor = 1.0 / (scale * resistance / (0.75 + 0.0194 * 13))
+        resistance = 1.025 ** (code - 15) * (1.0 + bend * (code - 15) / 15)
+        factor = 1.0 / (scale * resistance)
         return {"50k": {"f0": 50e3 * factor, "q": 2.0, "gain": 0.0},
                 "12k5": {"f0": 12.5e3 * factor, "q": 2.0, "gain": 0.0}}
     return simulate
 
 
-@pytest.mark.parametrize("scale, expected", [(1.0, 13), (0.76, 29), (1.27, 2), (1.40, 0), (0.70, 31)])
+def nearest(simulate):
+    errors = {c: abs(math.log(simulate(c)["50k"]["f0"] / 50e3)) for c in range(32)}
+    return min(errors, key=errors.get)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 15), (0.76, 26), (1.27, 5), (1.50, 0), (0.65, 31)])
 def test_search_finds_nearest_code(scale, expected):
     code, results = kimos_bench.search(fake_filter(scale))
     assert code == expected
-    assert len(results) <= 7
+    assert len(results) <= 3
 
 
-@pytest.mark.parametrize("scale", [0.9, 0.95, 1.1, 1.2])
-def test_search_runs_five_then_neighbour(scale):
+@pytest.mark.parametrize("scale", [0.72, 0.9, 0.95, 1.05, 1.1, 1.2, 1.4])
+@pytest.mark.parametrize("bend", [-0.03, 0.0, 0.03])
+def test_search_runs_mid_scale_then_two(scale, bend):
     calls = []
-    simulate = fake_filter(scale)
+    simulate = fake_filter(scale, bend)
 
     def counted(code):
         calls.append(code)
         return simulate(code)
 
     code, _ = kimos_bench.search(counted)
-    assert calls[0] == 16
+    assert calls[0] == 15
     assert len(set(calls)) == len(calls)
-    assert 5 <= len(calls) <= 6
-    assert code in calls
-    errors = {c: abs(simulate(c)["50k"]["f0"] / 50e3 - 1) for c in range(32)}
-    assert errors[code] == min(errors.values())
+    assert len(calls) <= 3
+    assert code == nearest(simulate)
 
 
 def test_one_code_for_both_ranges_from_the_larger_error():

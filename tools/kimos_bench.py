@@ -5,14 +5,16 @@
 """Command benches of the whole kimos filter that need the chip's trim code.
 
 The code is chosen as the chip is trimmed: at 27 C and 1.8 V on the corner's
-own process, resistor and capacitor models (and mismatch sample), by a
-five-step binary search and a sixth run at the neighbouring code. One code
-serves both ranges, so it is chosen from the larger error of the two. The
-benches then simulate at the corner itself.
+own process, resistor and capacitor models (and mismatch sample), from a
+run at mid-scale code 15 that predicts the code on the geometric ladder, a
+run there and one at its neighbour. One code serves both ranges, so it is
+chosen from the larger error of the two. The benches then simulate at the
+corner itself.
 
     kimos_bench.py ac       f0 at code 15, Q and gain at the worse of 15 and the trimmed code
     kimos_bench.py trim     f0 after trim
     kimos_bench.py thd      THD of 100 mVpp at the measured f0, trimmed code
+    kimos_bench.py overload THD at 150 mVpp, and at 100 mVpp after 150 mVpp
     kimos_bench.py carrier  both carriers, trimmed code
 """
 
@@ -32,6 +34,7 @@ TARGET = {"50k": 50e3, "12k5": 12.5e3}
 RANGE_SELECT = {"50k": 0, "12k5": 1}
 CODES = 32
 NOMINAL_CODE = 15
+STEP = 1.025
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
@@ -61,27 +64,17 @@ def header_at(source, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def filter_deck(title, header, code, rsel, body, control):
-    includes = "\n".join(f".include {os.path.join(ROOT, level)}" for level in LEVELS)
-    return f"""* {title}
-.include {header}
-.include {os.environ['SIGNOFF_NETLIST']}
-{includes}
-.param code = {code}
-.param rsel = {rsel}
-.include {os.path.join(ROOT, 'benches/supply.spice')}
-.include {os.path.join(ROOT, 'benches/fixture.spice')}
-
-{body}
-xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4 vdd 0 kimos
-
-.control
-set num_threads=1
-optran 0 0 0 2u 400u 0
-{control}
-.endc
-.end
-"""
+def fill(template, **values):
+    """A bench template under benches/ with its @NAME@ fields filled."""
+    text = open(os.path.join(ROOT, "benches", template)).read()
+    values.setdefault("ROOT", ROOT)
+    values.setdefault("NETLIST", os.environ["SIGNOFF_NETLIST"])
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -116,92 +109,35 @@ def run(workdir, name, deck, expect):
 
 # ----------------------------------------------------------------------------- ac runs
 
-SOURCE_AC = """vsrc src 0 dc 0.5 ac 1
-rsrc src in 1k"""
-
-
-def ac_control(band):
-    start = TARGET[band] / 10
-    return f"""alterparam rsel = {RANGE_SELECT[band]}
-reset
-op
-let vc_op = v(xdut.vc)
-echo "vc_{band} = $&vc_op"
-ac dec 400 {start:g} {start * 100:g}
-meas ac gain_pk max vdb(bp)
-let g3 = gain_pk - 3.0103
-meas ac f_lo when vdb(bp)=g3 rise=1
-meas ac f_hi when vdb(bp)=g3 fall=1
-let f0 = sqrt(f_lo*f_hi)
-let phase = cph(v(bp))
-let slope = deriv(phase)
-meas ac slope_f0 find slope at=f0
-let turn = 1 - 2*(slope_f0 gt 0)
-let q = turn*f0/(f_hi - f_lo)
-echo "f0_{band}_hz = $&f0"
-echo "q_{band} = $&q"
-echo "gain_{band}_db = $&gain_pk"
-let buffer_s = vm(bp)/vm(xdut.xopen.z_s)
-let buffer_a = vm(lp)/vm(xdut.xopen.z_a)
-meas ac g_s find buffer_s at=f0
-meas ac g_a find buffer_a at=f0
-echo "g_s_{band} = $&g_s"
-echo "g_a_{band} = $&g_a"
-destroy all"""
-
-
-def ac_run(workdir, header, code, tag, log=None):
+def ac_run(workdir, header, code, tag, log=None, search=False):
     """f0, Q and gain of both ranges at one code.
 
     Poles in the right half-plane give the same magnitude response but turn
     the phase the other way through f0, so Q is printed negative for them.
+    A search run takes only f0 from a narrow sweep, which cuts its time.
     """
-    control = "\n".join(ac_control(band) for band in TARGET)
-    deck = filter_deck(f"kimos ac, code {code}", header, code, 0, SOURCE_AC, control)
-    expect = [f"{kind}_{band}{unit}" for band in TARGET
-              for kind, unit in (("f0", "_hz"), ("q", ""), ("gain", "_db"))]
+    sweep = {"SPAN": 3, "POINTS": 60, "FINE": 0} if search else {"SPAN": 10, "POINTS": 200, "FINE": 1}
+    deck = fill("trim_ac.sp.in", HEADER=header, CODE=code, **sweep)
+    kinds = (("f0", "_hz"), ("q", "")) if search else \
+        (("f0", "_hz"), ("f0_peak", "_hz"), ("f0_phase", "_hz"), ("q", ""), ("gain", "_db"))
+    expect = [f"{kind}_{band}{unit}" for band in TARGET for kind, unit in kinds]
     figures = run(workdir, f"ac_{tag}_code{code}", deck, expect)
     if log is not None:
         log.update(figures)
-    return {band: {"f0": figures[f"f0_{band}_hz"], "q": figures[f"q_{band}"],
-                   "gain": figures[f"gain_{band}_db"]} for band in TARGET}
+    return {band: {kind: figures[f"{kind}_{band}{unit}"] for kind, unit in kinds} for band in TARGET}
 
 
-PARTS_DECK = """* kimos unit resistor and bank at the loop's Vc
-.include {header}
-.include {netlist}
-
-vdd vdd 0 {{vdd}}
-vcm vcm 0 0.5
-vvc vc 0 {vc}
-va a 0 0.505
-vb b 0 0.495
-xunit a b vc vcm vdd 0 mosres
-vtop top 0 dc 0.5 ac 1
-vrange range 0 {range_level}
-vrange_off range_off 0 {range_off_level}
-vpark park 0 0.9
-xbank top park range range_off vdd 0 capbank
-
-.control
-set num_threads=1
-op
-let unit_r = 0.01/(-i(va))
-echo "unit_r = $&unit_r"
-ac lin 1 {frequency} {frequency}
-let bank_c = mag(i(vtop))/(2*pi*{frequency})
-echo "bank_c = $&bank_c"
-.endc
-.end
-"""
+def spread_pct(result):
+    """Largest gap between the three centre frequencies, in % of the -3 dB one."""
+    values = (result["f0"], result["f0_peak"], result["f0_phase"])
+    return (max(values) - min(values)) / result["f0"] * 100.0
 
 
 def parts(workdir, header, band, vc):
     """Unit resistance at the loop's Vc and the bank of one range, for the KHN check."""
-    deck = PARTS_DECK.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], vc=vc,
-                             range_level="{vdd}" if RANGE_SELECT[band] else "0",
-                             range_off_level="0" if RANGE_SELECT[band] else "{vdd}",
-                             frequency=TARGET[band])
+    selected = RANGE_SELECT[band]
+    deck = fill("trim_parts.sp.in", HEADER=header, VC=vc, FREQUENCY=f"{TARGET[band]:g}",
+                RANGE_ON="{vdd}" if selected else "0", RANGE_OFF="0" if selected else "{vdd}")
     return run(workdir, f"parts_{band}", deck, ["unit_r", "bank_c"])
 
 
@@ -223,23 +159,28 @@ def nearer_code(candidates):
     return min(sorted(candidates), key=lambda code: worst_error(candidates[code]))
 
 
+def predicted_code(code, result):
+    """The code whose ladder step takes the mean f0 error of result to zero."""
+    steps = mean_log_error(result) / math.log(STEP)
+    return min(CODES - 1, max(0, round(code + steps)))
+
+
 def search(simulate):
-    """Binary search of the trim code, then the neighbouring code.
+    """Trim search from mid-scale along the geometric ladder, then the neighbour.
 
     simulate(code) returns the ac figures of both ranges. A higher code adds
-    resistance and lowers f0, so a bit is kept while f0 is still above target.
+    one ladder step of resistance and lowers f0 by the same ratio, so the run
+    at the nominal code predicts the code, and one run there and one at the
+    neighbour on the side of its remaining error settle it.
     """
-    results = {}
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        trial = code | bit
-        results[trial] = simulate(trial)
-        if mean_log_error(results[trial]) > 0:
-            code = trial
-    candidates = [c for c in (code, code + 1) if 0 <= c < CODES]
-    for candidate in candidates:
-        if candidate not in results:
-            results[candidate] = simulate(candidate)
+    results = {NOMINAL_CODE: simulate(NOMINAL_CODE)}
+    code = predicted_code(NOMINAL_CODE, results[NOMINAL_CODE])
+    if code not in results:
+        results[code] = simulate(code)
+    neighbour = code + (1 if mean_log_error(results[code]) > 0 else -1)
+    if 0 <= neighbour < CODES and neighbour not in results:
+        results[neighbour] = simulate(neighbour)
+    candidates = [c for c in (code, neighbour) if c in results]
     return nearer_code({c: results[c] for c in candidates}), results
 
 
@@ -252,7 +193,7 @@ def trimmed_code(workdir):
     header = os.path.join(workdir, "header_trim.spice")
     with open(header, "w") as handle:
         handle.write(header_at(os.environ["SIGNOFF_HEADER"], TRIM_TEMP, TRIM_VDD))
-    code, results = search(lambda c: ac_run(workdir, header, c, "search"))
+    code, results = search(lambda c: ac_run(workdir, header, c, "search", search=True))
     trail = ", ".join(f"{c}:{results[c]['50k']['f0']:.0f}/{results[c]['12k5']['f0']:.0f}"
                       for c in results)
     print(f"# trim search at {TRIM_TEMP} C, {TRIM_VDD} V (code:f0_50k/f0_12k5 Hz): {trail}")
@@ -268,27 +209,24 @@ def settle_time(f0, q=2.0, constants=9):
     return math.ceil(constants * tau * f0) / f0
 
 
-def tran_run(workdir, header, code, band, tones, selected=None, other=None, cycles=4):
-    """Transient with sine tones [(frequency, peak)], waveform analysed at tones[0][0]."""
-    fundamental = min(frequency for frequency, _ in tones)
+def tran_run(workdir, header, code, band, tones, selected=None, other=None, cycles=4,
+             settle=1, tag=""):
+    """Transient with sine tones [(frequency, peak[, delay])], analysed at the lowest frequency.
+
+    A tone with a delay starts there, and settle counts the settling times
+    that pass before the analysed cycles.
+    """
+    fundamental = min(tone[0] for tone in tones)
     step = 1.0 / (fundamental * 400)
-    tstop = settle_time(TARGET[band] if band else fundamental) + cycles / fundamental
+    tstop = settle * settle_time(TARGET[band] if band else fundamental) + cycles / fundamental
     tstop = math.ceil(tstop * fundamental - 1e-9) / fundamental
     nodes = ["src"] + [f"tone{index}" for index in range(1, len(tones))] + ["cm"]
-    sources = [f"vtone{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {peak} {frequency})"
-               for index, (frequency, peak) in enumerate(tones)]
-    body = "\n".join(sources) + "\nvsrccm cm 0 0.5\nrsrc src in 1k"
-    stem = f"tran_{band}_code{code}"
-    control = f"""save v(bp) v(src)
-tran {step:.6g} {tstop:.9g} 0 {step:.6g}
-linearize v(bp) v(src)
-set wr_singlescale
-set wr_vecnames
-wrdata {stem}.txt v(bp) v(src)
-echo "tran_done = 1"
-"""
-    deck = filter_deck(f"kimos transient, {band} range, code {code}", header, code,
-                       RANGE_SELECT[band], body, control)
+    sources = [f"vtone{index} {nodes[index]} {nodes[index + 1]} dc 0 "
+               f"sin(0 {tone[1]} {tone[0]} {tone[2] if len(tone) > 2 else 0:.9g})"
+               for index, tone in enumerate(tones)]
+    stem = f"tran_{band}_code{code}{tag}"
+    deck = fill("trim_tran.sp.in", HEADER=header, CODE=code, RSEL=RANGE_SELECT[band],
+                TONES="\n".join(sources), STEP=f"{step:.6g}", TSTOP=f"{tstop:.9g}", STEM=stem)
     run(workdir, stem, deck, ["tran_done"])
     meta = os.path.join(workdir, stem + ".meta")
     with open(meta, "w") as handle:
@@ -310,6 +248,9 @@ def bench_ac(workdir):
         print(f"f0_{band}_hz = {nominal[band]['f0']:.6g}")
         print(f"q_{band} = {worst([nominal[band]['q'], trimmed[band]['q']], 2.0):.6g}")
         print(f"gain_{band}_db = {worst([nominal[band]['gain'], trimmed[band]['gain']], 0.0):.6g}")
+        print(f"f0_peak_{band}_hz = {nominal[band]['f0_peak']:.6g}")
+        print(f"f0_phase_{band}_hz = {nominal[band]['f0_phase']:.6g}")
+        print(f"f0_spread_{band}_pct = {max(spread_pct(nominal[band]), spread_pct(trimmed[band])):.4g}")
     khn_parts(workdir, header, figures)
 
 
@@ -339,6 +280,26 @@ def bench_thd(workdir):
         print(f"thd_{band}_db = {spectrum.thd_db(amplitudes):.3f}")
 
 
+def bench_overload(workdir):
+    """THD at 150 mVpp, and at 100 mVpp after a spell of 150 mVpp."""
+    code = trimmed_code(workdir)
+    header = os.environ["SIGNOFF_HEADER"]
+    result = ac_run(workdir, header, code, "corner")
+    for band in TARGET:
+        f0 = result[band]["f0"]
+        stem = tran_run(workdir, header, code, band, [(f0, 0.075)], tag="_150mvpp")
+        _, amplitudes = spectrum.analyse(stem, 1, 4, 9)
+        print(f"thd_150mvpp_{band}_db = {spectrum.thd_db(amplitudes):.3f}")
+
+        # the third tone cancels the second after a whole number of periods
+        off = settle_time(TARGET[band])
+        off = math.ceil(off * f0 - 1e-9) / f0
+        tones = [(f0, 0.05), (f0, 0.025), (f0, -0.025, off)]
+        stem = tran_run(workdir, header, code, band, tones, settle=2, tag="_recovery")
+        _, amplitudes = spectrum.analyse(stem, 1, 4, 9)
+        print(f"thd_recovered_{band}_db = {spectrum.thd_db(amplitudes):.3f}")
+
+
 def bench_carrier(workdir, code=None):
     if code is None:
         code = trimmed_code(workdir)
@@ -358,13 +319,14 @@ def bench_carrier(workdir, code=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=("ac", "trim", "thd", "carrier"))
+    parser.add_argument("bench", choices=("ac", "trim", "thd", "overload", "carrier"))
     args = parser.parse_args(argv)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(key):
             print(f"kimos_bench: {key} is not set", file=sys.stderr)
             return 2
-    bench = {"ac": bench_ac, "trim": bench_trim, "thd": bench_thd, "carrier": bench_carrier}
+    bench = {"ac": bench_ac, "trim": bench_trim, "thd": bench_thd, "overload": bench_overload,
+             "carrier": bench_carrier}
     try:
         bench[args.bench](os.environ["SIGNOFF_DIR"])
     except (SimError, spectrum.WaveformError, OSError) as error:
