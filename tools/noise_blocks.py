@@ -76,9 +76,21 @@ def read_meta(path):
         raise NoiseError(f"{path}: expected band, f0 and gain") from None
 
 
+def generator(name):
+    """TYPE.PATH of a contribution, from either of ngspice's two spellings.
+
+    MOS and most devices read onoise_total.TYPE.PATH. A resistor's noise reads
+    onoise_total_TYPE.PATH, split into PATH_thermal and PATH_1overf.
+    """
+    for prefix in ("onoise_total.", "onoise_total_"):
+        if name.startswith(prefix):
+            return name[len(prefix):]
+    return name
+
+
 def instances(name):
     """Instance path of a generator below the top level, or None for the bench."""
-    path = name.split(".")[2:]
+    path = generator(name).split(".")[1:]
     if path[:1] != ["xdut"]:
         return None
     return [instance for instance in path[1:] if instance.startswith("x") and instance != "xopen"]
@@ -113,10 +125,15 @@ def split(contributions):
     total = contributions.get("onoise_total")
     if total is None:
         raise NoiseError("no onoise_total")
-    names = [name for name in contributions if name.startswith("onoise_total.")]
+    names = [name for name in contributions
+             if name.startswith("onoise_total.") or name.startswith("onoise_total_")]
     if not names:
         raise NoiseError("no contributions (the noise run needs its points-per-summary argument)")
-    leaves = [name for name in names if not any(other.startswith(name + ".") for other in names)]
+    known = set(names)
+    parents = {other[:index] for other in names for index, char in enumerate(other) if char == "."}
+    leaves = [name for name in names
+              if name + "_thermal" not in known and name + "_1overf" not in known
+              and name not in parents]
     shares = {}
     groups = {}
     for name in leaves:
