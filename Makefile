@@ -78,9 +78,13 @@ layout:
 	klayout -zz -r flow/layout/plot.py \
 	  -rd gds=build/layout/stage_s.gds -rd png=doc/plots/stage_s_layout.png
 
-extract: layout
+# the whole filter simulates the core's extracted netlist through its layout key
+extract: layout $(CTRL)
 	$(SIGNOFF) extract signoff/stage_s.toml
-	$(SIGNOFF) sim signoff/stage_s.toml stage_s --corner tt
+	$(SIM) signoff/stage_s.toml stage_s --corner tt
+	$(SIM) signoff/kimos.toml trim --corner tt --samples 0
+	$(SIM) signoff/kimos.toml thd --corner tt --samples 0
+	$(SIM) signoff/kimos.toml noise --corner tt --samples 0
 
 # ------------------------------------------------------------------ tests and sign-off
 

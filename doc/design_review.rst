@@ -123,3 +123,90 @@ now covers it.
        (50 kHz and 12.5 kHz ranges), replica margin 86.8 and 54.3 degrees.
      - `signoff sim crossings/kimos_crossings.toml thd` and `replica` with
        `--corner fast_cold` and `--corner fast_cold_rhigh`, 2026-12-25
+
+2 Review of the revision after the first cut
+============================================
+
+The plan was revised after the first cut's full run for a lower impedance
+level, a noise allocation by stage and rows for the trim yield, and reviewed
+again against its budgets. The table below holds each case of that round, numbered as in the plan's
+review, with the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The first cut's corners need codes 1 to 28 of 31 at 27 C, and with
+       three mismatch sigmas of 2 % the linear ladder (0.75 to 1.35 of R0)
+       misses both ends of the trim range.
+     - misses f0 on some chips
+     - Geometric ladder Rn x 1.025^(code - 15) from 0.690 to 1.485 Rn,
+       mid-scale code 15 nominal, untrimmed f0 at tt within 1.5 %.
+     - f0_50k_trimmed_mismatch and f0_12k5_trimmed_mismatch (8 samples at
+       slow and slow_rlow), f0_50k_untrimmed_sigma and
+       f0_12k5_untrimmed_sigma, and the trim bench with 8 samples at
+       fast_cold_rhigh and slow_hot_rhigh in `make crossings`
+   * - 11
+     - The wider ladder asks 13 % less resistance at code 0, which pushes Vc
+       past VDD - 0.2 V at slow_hot.
+     - misses vc_headroom
+     - mosres sized from slow_hot at code 0 (W/L = 6/20, a typical Vov near
+       0.2 V).
+     - vc_headroom at codes 0 and 31, thd rows at slow_rlow and
+       thd_50k_worst_mismatch, thd_12k5_worst_mismatch
+   * - 12
+     - S's buffer needs 770 uS into 64 kohm and B's X follower a pair gm
+       near 160 uS, which the old 45 and 15 uA budgets cannot hold.
+     - budget
+     - S 50 uA, B 25 uA, 145 uA in all.
+     - idd row, buffer_gain_s, the noise bench's stage shares
+   * - 13
+     - A range switch with its zero at 40 times the 12.5 kHz carrier lowers
+       Q in that range to about 1.86.
+     - Q margin
+     - Top-plate switch of the switched 300 pF at about 115 ohm at slow,
+       its zero near 4.6 MHz.
+     - q rows in the 12.5 kHz range at every corner and q_12k5_slow_3sigma
+   * - 14
+     - THD terms had no rule for adding them, and eight elements added as
+       they stand give -39.7 dB.
+     - budget
+     - Each term referred to BP through its own path and added in amplitude,
+       held under -50 dB (Corner and mismatch record, section 4).
+     - thd rows, thd_50k_worst_mismatch and thd_12k5_worst_mismatch
+   * - 15
+     - After the supply ramp, a change to the 12.5 kHz range under a carrier
+       drove BP to the rails, because the open units held no charge.
+     - blocks range changes
+     - Open units parked by a long device on a replica of their Z node's DC
+       level (PARK, a follower finger at the buffer's density), switched in
+       by a top-plate switch.
+     - range_excursion and range_settle at every corner (range bench)
+   * - 16
+     - The 50 kHz response departs from second order, so the definition of
+       f0 moves the trim by half a code.
+     - f0 margin
+     - The ac bench prints the -3 dB geometric mean, the gain peak and the
+       180 degree point.
+     - f0_spread_50k and f0_spread_12k5 at every corner
+   * - 17
+     - The kit's NMOS current sources stay near 0.5 pA/rtHz at 1 uA even in
+       strong inversion, which eats the noise goal.
+     - noise goal
+     - NMOS Z-path devices degenerated, PMOS in strong inversion with long
+       channels, bias gates filtered.
+     - noise_50k and noise_12k5, with the noise bench's stage and device
+       group shares (Output noise attempts, attempts 5 to 7)
+   * - 18
+     - A reviewer's estimate of 60 s of loading per ngspice start would put
+       the run past 30 minutes; the first cut's run contradicts it.
+     - not a fault as measured
+     - The trim search predicts the code from one run at code 15 on the
+       geometric ladder and needs three runs instead of six.
+     - the full run's time in the README; tests/test_trim_search.py

@@ -23,10 +23,11 @@ xmpo  ibo pb  VDD VDD sky130_fd_pr__pfet_01v8     w=6 l=8 nf=3 ad=1.16 as=1.16 p
 
 * ------------------------------------------------------- replica and reference
 
-* sense currents, two of the reference diode's three fingers, 0.67 uA each
+* sense currents, 0.67 uA each, at the reference diode's W/L of 2/3
+* 128 um2 each keeps their mismatch near 0.3 %, which the replica takes as R
 * Their match sets the replica ratio, so both are long and placed side by side.
-xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica string, eight units
 * 230 kohm at 0.67 uA drops 0.15 V, so the mirror amplifier's offset weighs
@@ -50,8 +51,8 @@ xref  RR   RB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 * ------------------------------------------------------------ mirror amplifier
 
 * tails, the same unit as the sense currents
-xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pairs, RA and RB against VCM
 * The RA and RB devices share the diode side, so yd balances when
@@ -67,14 +68,15 @@ xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 p
 * load mirror
 * lvt keeps xd low, so the pairs stay saturated at fast, 85 C, where their
 * Vsg is only about 0.3 V.
-xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * RB sink, two sense currents at the load density
 * The NMOS mirror is built of 2 um fingers and the PMOS mirror of 2 um
 * fingers, because the narrow-width Vt shift breaks ratios of unequal widths.
 * yd then equals V(xd) in balance.
-xmns  RB  yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmns_a RB yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmns_b RB yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * Miller compensation, 5 pF and about 0.7 Mohm
 * RB carries about 6 pF of closed trim switches at code 0, so the sink pole

@@ -29,16 +29,18 @@ xmn3  ns   ns  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1  nf=1 ad=1.16  as=
 xmpt  tail pb  VDD  VDD sky130_fd_pr__pfet_01v8     w=8   l=4  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * pair, weak inversion for gm
-xmpi1 f1   INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* 64 um2 each, because the offset against the 0.15 V replica drop sets Vc
+xmpi1 f1   INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=4  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=4  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ------------------------------------------------------------- folded branches
 
 * sinks, about 1.7 uA each
 * The output branch keeps about 0.2 uA, well below the input device current,
 * which raises the gain and keeps the load in weak inversion.
-xmnf1 f1   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=3.2 l=4  nf=1 ad=0.928 as=0.928 pd=6.98  ps=6.98
-xmnf2 f2   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=3.2 l=4  nf=1 ad=0.928 as=0.928 pd=6.98  ps=6.98
+* long, so their mismatch adds little offset at the pair
+xmnf1 f1   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=6.4 l=8  nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xmnf2 f2   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=6.4 l=8  nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * cascodes, about 0.2 uA each
 xmnc1 d1   nc  f1   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -151,3 +151,37 @@ generator, and the noise cases were in ngspice's raw format, which the
 project does not commit. The tests now have tests/cases/make_cases.py write
 every case into a temporary folder for each pytest run, and only the
 generator is committed.
+
+## 21 Replica string pinched at code 31
+
+The eight-unit replica first ran at 1 uA, a drop of 0.23 V at code 15 and
+0.34 V at code 31. At code 31 the RA end of the string then sat 0.17 V above
+VCM, more than the unit's Vov there, so that end pinched off and the mirror
+amplifier fell into a limit cycle (RA swinging between 0.6 and 1.1 V at tt).
+The sense currents are now 0.67 uA, which puts 0.15 V across the replica at
+code 15 and 0.23 V at code 31.
+
+## 22 Replica loop past unity near 200 kHz
+
+The long units give the replica string about 16 pF of channel capacitance,
+which feeds Vc forward into RA and cancels the loop's resistive path near
+150 kHz. With 20 pF on Vc the loop crossed over at 216 kHz with -83 degrees
+at slow_hot, code 31. The mirror amplifier's sink loop also peaked near 200
+kHz with its 100 kohm zero resistor. Vc now carries 160 pF and the zero
+resistor is 0.7 Mohm, which give 78 to 95 degrees at every corner and code.
+
+## 23 Well capacitors in the drawn core's schematic
+
+LVS of the drawn core refused the ideal capacitors that stood for the well
+junctions of mosres and of the BP follower, because Magic extracts no well
+junctions. They are gone from both cells. The mosres wells sit between AC
+grounds, and the follower's p-well is carried at the top level as a
+capacitor on BP.
+
+## 24 Devices lost inside deep n-well rings
+
+The kit's guard ring generator, with its substrate type set to nwell, filled
+the ring with n-well and left a fixed bounding box on the cell. Once the GDS
+was flattened every NMOS inside a deep n-well ring failed to extract as a
+device. The rings are drawn with the dnwell substrate type and the property
+is removed.
