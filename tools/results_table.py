@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 """Types out the README's results table from a run's values.csv.
 
-    results_table.py signoff/kimos.limits.toml build/signoff/kimos/spec/values.csv
+    results_table.py signoff/kimos.limits.toml signoff/kimos.toml build/signoff/kimos/spec/values.csv
 """
 
 import argparse
@@ -76,11 +76,13 @@ def table(limits, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("limits")
+    parser.add_argument("configs", nargs="+", help="limits and configuration files whose rows are listed")
     parser.add_argument("values")
     args = parser.parse_args(argv)
-    with open(args.limits, "rb") as handle:
-        limits = tomllib.load(handle)
+    limits = {"spec": []}
+    for path in args.configs:
+        with open(path, "rb") as handle:
+            limits["spec"] += tomllib.load(handle).get("spec", [])
     with open(args.values, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:

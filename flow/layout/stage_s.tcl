@@ -25,6 +25,10 @@ set track_half  50
 set riser_pitch 160
 set strap_offset {below 100 above 150}
 
+# longest segment of a folded resistor, um; segments come out on 0.5 um,
+# as the generator rounds a finger's length
+set res_segment 60
+
 # dnwell ring: ntap ring in an nwell of 1.67 um with its centre 1.435 um
 # out from the devices, dnwell edge 0.3 um beyond the centre
 set ring_center 287
@@ -48,14 +52,19 @@ proc rows {} {
         0 above [list \
             xs.xbias_pm_a xs.xbias_pm_b xs.xstack_n xs.xrep_link_p xs.xrep_out_p \
             xs.xlink_rsrc xs.xcas_x_src xs.xcas_p_dio xs.xlink_src xs.xlink_p \
-            xs.xtail_y_a xs.xtail_x_a \
+            xs.xtail_y_a xs.xtail_x_a xs.xtail_y_c xs.xtail_x_c \
             xs.xin_y xs.xin_yr xs.xin_x xs.xin_xr xs.xin_xr xs.xin_x xs.xin_yr xs.xin_y \
-            xs.xtail_x_b xs.xtail_y_b xs.xpark_src_a xs.xpark_src_b \
+            xs.xtail_x_d xs.xtail_y_d xs.xtail_x_b xs.xtail_y_b \
+            xs.xpark_src_a xs.xpark_src_b xs.xbuf_src_a xs.xbuf_src_b \
             xs.xcomp_c] \
-        0 below [list \
+        0 below [concat \
             xs.xbias_in_a xs.xbias_in_b xs.xbias_nm_a xs.xbias_nm_b \
+            xs.xload_in_deg \
             xs.xload_in_0 xs.xload_out_0 xs.xload_out_1 xs.xload_in_1 \
             xs.xload_in_2 xs.xload_out_2 xs.xload_out_3 xs.xload_in_3 \
+            xs.xload_in_4 xs.xload_out_4 xs.xload_out_5 xs.xload_in_5 \
+            xs.xload_in_6 xs.xload_out_6 xs.xload_out_7 xs.xload_in_7 \
+            xs.xload_out_deg \
             xs.xlink_snk_0 xs.xlink_ref_0 xs.xlink_ref_1 xs.xlink_snk_1 \
             xs.xlink_rtop xs.xrep_link_n xs.xrep_out_n xs.xstack_p \
             xs.xcas_x_dio xs.xcas_p_snk xs.xlink_n \
@@ -63,21 +72,26 @@ proc rows {} {
         1 above [concat \
             xs.xout_p_0 xs.xz_p_0 xs.xz_p_1 xs.xout_p_1 \
             xs.xout_p_2 xs.xz_p_2 xs.xz_p_3 xs.xout_p_3 \
-            xs.xout_p_cas xs.xz_p_cas \
-            [half first xs.xbuf_snk_*]] \
+            xs.xout_p_cas xs.xz_p_cas xs.xout_n_byp xs.xz_n_byp \
+            [half first {xs.xbuf_snk_[0-9]*}]] \
         1 below [concat \
+            xs.xout_n_deg \
             xs.xout_n_0 xs.xz_n_0 xs.xz_n_1 xs.xout_n_1 \
             xs.xout_n_2 xs.xz_n_2 xs.xz_n_3 xs.xout_n_3 \
-            xs.xout_n_cas xs.xz_n_cas \
-            [half second xs.xbuf_snk_*]] \
+            xs.xz_n_deg xs.xout_n_cas xs.xz_n_cas \
+            [half second {xs.xbuf_snk_[0-9]*}] xs.xbuf_snk_deg] \
         2 above [list \
-            xs.xbuf_cas xs.xbuf_cas xs.xbuf_cas xs.xbuf_cas \
-            xs.xbuf_cas xs.xbuf_cas xs.xbuf_cas xs.xbuf_cas \
-            [list dnwell xs.xbuf xs.xpark_rep]] \
+            xs.xbuf_cas \
+            [list dnwell xs.xbuf xs.xpark_rep] \
+            xs.xbuf_dio_a xs.xbuf_dio_b xs.xbuf_dio_deg xs.xbuf_filt \
+            xs.xbuf_cap_0 xs.xbuf_cap_0 xs.xbuf_cap_0 \
+            xs.xbuf_cap_1 xs.xbuf_cap_1 xs.xbuf_cap_1] \
         2 below [list \
             [list dnwell \
                 xr1a.xm1 xr1b.xm1 xr1c.xm1 xr1d.xm1 \
-                xr1d.xm2 xr1c.xm2 xr1b.xm2 xr1a.xm2]]]
+                xr1d.xm2 xr1c.xm2 xr1b.xm2 xr1a.xm2] \
+            xs.xrep_deg_0 xs.xrep_deg_1 xs.xlink_ref_r0 xs.xlink_ref_r1 \
+            xs.xlink_snk_r0 xs.xlink_snk_r1 xs.xcas_x_deg]]
 }
 
 # ------------------------------------------------------------------ netlist
@@ -195,15 +209,17 @@ foreach name [dict keys $devices] {
     if {![dict exists $count $name]} {error "$name is in no row"}
 }
 
-proc generator {model} {
-    if {[string match *res_high_po* $model]} {return sky130::sky130_fd_pr__res_high_po_0p35}
+proc generator {model w} {
+    if {[string match *res_high_po* $model]} {
+        return sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    }
     return sky130::sky130_fd_pr__$model
 }
 
 # one generated instance per part, oriented for its row
 set part_index 0
 proc make_part {name parts side} {
-    global devices part_index part_device part_side part_kind
+    global devices part_index part_device part_side part_kind res_segment
     set device [dict get $devices $name]
     set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
     set w [dict get $device w]
@@ -212,15 +228,18 @@ proc make_part {name parts side} {
     set instance p[incr part_index]
     if {[string match cap_mim* $model]} {
         set kind mim
-        magic::gencell [generator $model] $instance w $w l $l
+        magic::gencell [generator $model $w] $instance w $w l $l
     } elseif {[string match res_* $model]} {
         set kind res
-        magic::gencell [generator $model] $instance l $l
+        set segments [expr {int(ceil(double($l) / $res_segment)) | 1}]
+        while {$segments > 1 && fmod(2.0 * $l / $segments, 1) > 1e-6} {incr segments 2}
+        magic::gencell [generator $model $w] $instance w $w nx $segments \
+            l [format %.2f [expr {$l / $segments}]]
     } else {
         set kind mos
         set fingers [expr {$nf % $parts == 0 ? $nf / $parts : $nf}]
         set width [format %.3f [expr {$w / $parts / $fingers}]]
-        magic::gencell [generator $model] $instance w $width l $l nf $fingers \
+        magic::gencell [generator $model $w] $instance w $width l $l nf $fingers \
             guard 1 viagt 100
     }
     select cell $instance
@@ -403,9 +422,17 @@ proc terminals {instance shapes offset} {
             lappend found [list [lindex $nets 1] {*}[center [lindex [dict get $shapes via3] 0]]]
         }
         res {
-            set cuts [lsort -integer -index 1 [dict get $shapes viali]]
-            lappend found [list [lindex $nets 1] {*}[center [lindex $cuts 0]]]
-            lappend found [list [lindex $nets 0] {*}[center [lindex $cuts end]]]
+            # segments in series: ends joined alternately at top and bottom
+            set cuts [lsort -integer -index 0 [lsort -integer -index 1 [dict get $shapes viali]]]
+            set ends [lmap {bottom top} $cuts {list $bottom $top}]
+            for {set i 0} {$i < [llength $ends] - 1} {incr i} {
+                set side [expr {1 - $i % 2}]
+                lassign [lindex $ends $i $side] x1 y1
+                lassign [lindex $ends [expr {$i + 1}] $side] -> -> x2 y2
+                lappend metal [list [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] [expr {$y2 + 6}]]
+            }
+            lappend found [list [lindex $nets 1] {*}[center [lindex $ends 0 0]]]
+            lappend found [list [lindex $nets 0] {*}[center [lindex $ends end 1]]]
         }
         mos {
             lassign $nets drain gate source body
