@@ -40,12 +40,24 @@ def test_response_peaks_at_f0_with_h0():
     assert abs(khn.response(centre / 1.01, r1, r4, r5, c, c)) < 1.0
 
 
+def test_string_shares_move_f0_and_q():
+    # a string that carries 90 % of its ideal current acts as R / 0.9
+    base = khn.design(32e3, 100e-12)
+    weak_b = khn.design(32e3, 100e-12, k_b=0.9)
+    assert weak_b["f0"] / base["f0"] == pytest.approx(math.sqrt(0.9))
+    assert weak_b["q"] / base["q"] == pytest.approx(math.sqrt(0.9))
+    weak_a = khn.design(32e3, 100e-12, k_a=0.9)
+    assert weak_a["q"] / base["q"] == pytest.approx(1 / math.sqrt(0.9))
+    assert khn.design(32e3, 100e-12, k_s=0.8)["h0"] == pytest.approx(-0.8)
+
+
 def test_sign_of_gain():
     assert khn.h0(318e3, 159e3) == pytest.approx(-0.5)
     assert khn.h0(159e3, 318e3) == pytest.approx(-2.0)
 
 
-KHN_LINE = re.compile(r"# khn (\w+) unit_r (\S+) bank_c (\S+) g_s (\S+) g_a (\S+) f0 (\S+) q (\S+)")
+KHN_LINE = re.compile(r"# khn (\w+) unit_r (\S+) bank_c (\S+) g_s (\S+) g_a (\S+) f0 (\S+) q (\S+)"
+                      r" k_s (\S+) k_a (\S+) k_b (\S+)")
 
 
 def test_against_ac_bench():
@@ -59,7 +71,7 @@ def test_against_ac_bench():
     found = {match.group(1): [float(value) for value in match.groups()[1:]]
              for match in lines if match}
     assert set(found) == {"50k", "12k5"}
-    for band, (unit_r, bank_c, g_s, g_a, f0, q) in found.items():
-        figures = khn.design(unit_r, bank_c, g_s=g_s, g_a=g_a)
+    for band, (unit_r, bank_c, g_s, g_a, f0, q, k_s, k_a, k_b) in found.items():
+        figures = khn.design(unit_r, bank_c, g_s=g_s, g_a=g_a, k_s=k_s, k_a=k_a, k_b=k_b)
         assert figures["f0"] == pytest.approx(f0, rel=0.03), band
         assert figures["q"] == pytest.approx(q, rel=0.05), band

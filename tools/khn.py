@@ -38,9 +38,15 @@ def response(frequency, r1, r4, r5, c1, c2, g_s=1.0, g_a=1.0):
     return numerator / denominator
 
 
-def design(unit_r, c, units_r1=4, units_r4=1, units_r5=4, g_s=1.0, g_a=1.0):
-    """f0, Q and H0 of the filter built from unit resistors and equal banks."""
-    r1, r4, r5 = units_r1 * unit_r, units_r4 * unit_r, units_r5 * unit_r
+def design(unit_r, c, units_r1=4, units_r4=1, units_r5=4, g_s=1.0, g_a=1.0,
+           k_s=1.0, k_a=1.0, k_b=1.0):
+    """f0, Q and H0 of the filter built from unit resistors and equal banks.
+
+    k_s, k_a and k_b are the shares of the ideal 2V/R that R1, R5 and R4
+    carry. An X terminal that misses the mirror of its Y terminal lowers
+    its string's current, as a larger resistor would.
+    """
+    r1, r4, r5 = units_r1 * unit_r / k_s, units_r4 * unit_r / k_b, units_r5 * unit_r / k_a
     return {
         "f0": f0(r4, r5, c, c, g_s, g_a),
         "q": q(r4, r5, c, c, g_s, g_a),

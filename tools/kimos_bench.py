@@ -255,12 +255,14 @@ def bench_ac(workdir):
 
 
 def khn_parts(workdir, header, figures):
-    """Print the code-15 parts (unit resistor, banks, buffer gains) as comments."""
+    """Print the code-15 parts (unit resistor, banks, buffer gains, string shares) as comments."""
     for band in TARGET:
         part = parts(workdir, header, band, figures[f"vc_{band}"])
         print(f"# khn {band} unit_r {part['unit_r']:.6g} bank_c {part['bank_c']:.6g} "
               f"g_s {figures[f'g_s_{band}']:.6g} g_a {figures[f'g_a_{band}']:.6g} "
-              f"f0 {figures[f'f0_{band}_hz']:.6g} q {figures[f'q_{band}']:.6g}")
+              f"f0 {figures[f'f0_{band}_hz']:.6g} q {figures[f'q_{band}']:.6g} "
+              f"k_s {figures[f'k_s_{band}']:.6g} k_a {figures[f'k_a_{band}']:.6g} "
+              f"k_b {figures[f'k_b_{band}']:.6g}")
 
 
 def bench_trim(workdir):

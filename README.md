@@ -5,18 +5,21 @@ kimos is a tunable MOS-C band-pass filter IP on SKY130 for the analog front end 
 ## 1 Block diagram
 
 ```
-            R1 (4 units)              R5 (4 units)             R4 (1 unit)
+            R1 (4 units)              R5 (4 units)             R4 (1 unit, 5 pF lead)
         +---/\/\/\---+            +---/\/\/\---+           +---/\/\/\---+
         |            |            |            |           |            |
  IN ----+--Y  [S] X--+    BP -----+--Y  [A] X--+   LP -----+--Y  [B] X--+
            icfoa_p                   icfoa_n                  icfoa_n
             Z --C1-- W=BP             Z --C2-- W=LP            Z ---> X of S
-                                      ZC -----> X of S
+            (stage_s, drawn)          ZC -----> X of S
 
- Vc: vc_loop (4-unit replica, vc_ref trim ladder, vc_ota) drives every unit
- C1, C2: capbank, 40 pF (RANGE low) or 160 pF (RANGE high)
+ Vc: vc_loop (8-unit replica, vc_ref geometric trim ladder, vc_ota) drives every unit
+ C1, C2: capbank, 100 pF (RANGE low) or 400 pF (RANGE high); the switched 300 pF
+         is parked on PARK, a replica of its Z node's DC level, while open
  kimos_ctrl: TRIM4..0 to the 31-line thermometer code, RANGE drive
 ```
+
+Each unit is 32 kohm at the nominal code, so R1 = R5 = 128 kohm and R4 = 32 kohm, and f0 = 1/(2 pi R C). The trim ladder sets R(code) = Rn x 1.025^(code - 15), 0.690 to 1.485 of its nominal value, and code 15 is mid-scale.
 
 ## 2 Results
 
@@ -97,7 +100,7 @@ The top level kimos has the pins below.
 | VCM | input | 0.5 V reference, gates and wells only |
 | IBIAS | input | 2 uA into the pin |
 | RANGE | input | 1 selects the 12.5 kHz range |
-| TRIM0..TRIM4 | input | static trim code, TRIM4 is the MSB, 13 is mid-scale |
+| TRIM0..TRIM4 | input | static trim code, TRIM4 is the MSB, 15 is mid-scale |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## 5 Files
