@@ -208,10 +208,9 @@ xout_p_cas   X           casc_p      out_pd      VDD    sky130_fd_pr__pfet_01v8_
 * compensation
 * Miller capacitor with a series resistor that moves its zero into the left half plane
 * A longer resistor flattens the loop gain past the output pole and costs
-* phase margin, so it is kept at l=150. The 18 um square capacitor, larger
-* than icfoa_n's, holds 57 degrees at slow_rlow with the bypassed
-* degeneration, against 45 without the bypass.
-xcomp_c      drive_n     comp                           sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* phase margin, so it is kept at l=150. The 21 um square capacitor holds
+* the margin at slow_rlow with the drawn core's wiring on X.
+xcomp_c      drive_n     comp                           sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=150
 
 * -----------------------------------------------------------------------------

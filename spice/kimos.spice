@@ -44,12 +44,6 @@ xb LP X_B XS_B X_S ZC_B ZC_B F_B FS_B PARK_B VCM IB_B VDD VSS icfoa_n
 * R4, one unit from X of B to LP
 xr4 X_B LP VC VCM VDD VSS mosres
 
-* phase lead across R4
-* 5 pF against C2 adds 10 % of damping in the 50 kHz range and 2.5 % in
-* the 12.5 kHz range, which offsets the excess phase of the integrators.
-* That phase grows with frequency as the lead does, so one capacitor serves
-* both ranges.
-xc4 X_B LP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire estimates
 * routing over the 0.4 mm2 bank area sets the larger values

@@ -30,7 +30,7 @@ xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 
 xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica string, eight units
-* 230 kohm at 0.67 uA drops 0.15 V, so the mirror amplifier's offset weighs
+* 241 kohm at 0.67 uA drops 0.16 V, so the mirror amplifier's offset weighs
 * little against it, and the trim segments stay long enough for their
 * switches. At code 31 the drop grows to 0.23 V, and each end of the string
 * must stay within the unit's Vov of VCM. With 0.34 V there the RA end
