@@ -114,9 +114,9 @@ def ac_run(workdir, header, code, tag, log=None, search=False):
 
     Poles in the right half-plane give the same magnitude response but turn
     the phase the other way through f0, so Q is printed negative for them.
-    A search run takes only f0 from a narrow sweep, which cuts its time.
+    A search run takes only f0 from a coarser sweep, which cuts its time.
     """
-    sweep = {"SPAN": 3, "POINTS": 60, "FINE": 0} if search else {"SPAN": 10, "POINTS": 200, "FINE": 1}
+    sweep = {"SPAN": 10, "POINTS": 50, "FINE": 0} if search else {"SPAN": 10, "POINTS": 200, "FINE": 1}
     deck = fill("trim_ac.sp.in", HEADER=header, CODE=code, **sweep)
     kinds = (("f0", "_hz"), ("q", "")) if search else \
         (("f0", "_hz"), ("f0_peak", "_hz"), ("f0_phase", "_hz"), ("q", ""), ("gain", "_db"))

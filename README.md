@@ -23,57 +23,71 @@ Each unit is 32 kohm at the nominal code, so R1 = R5 = 128 kohm and R4 = 32 kohm
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/kimos.toml` at commit aa6ea57 on 2026-12-25, which took 17 minutes on 8 cores and ended SIGNOFF OPEN. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples at tt. The table was typed out from that run's figures by tools/results_table.py.
+The figures below come from one run of `signoff run signoff/kimos.toml` at commit 512e51b on 2026-12-25, with the drawn core simulated from its extraction and every other block from its schematic. The run took 39 minutes on 8 cores, shared with other simulations, and ended SIGNOFF FAIL only because the planted fault's measurement broke (mended after the run, with the search sweep widened) and the pending list still named the noise rows. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The table was typed out from that run's figures by tools/results_table.py.
 
 | Row | Limit | Unit | tt | Worst of the run | Where |
 |---|---|---|---|---|---|
-| Centre frequency, 12.5 kHz range, after trim | at least 11500, at most 13500 | Hz | 12703 | 13164 | slow_rlow |
-| Centre frequency, 50 kHz range, after trim | at least 46000, at most 54000 | Hz | 49425 | 47666 | slow_hot |
-| Centre frequency, 12.5 kHz range, after trim, within 4 % | at least 12000, at most 13000 | Hz | 12703 | 13164 | slow_rlow |
-| Centre frequency, 50 kHz range, after trim, within 4 % | at least 48000, at most 52000 | Hz | 49425 | 47666 | slow_hot |
-| Centre frequency, 12.5 kHz range, mid-scale trim code | no limit | Hz | 11961 | 10114 to 16935 | all |
-| Centre frequency, 50 kHz range, mid-scale trim code | no limit | Hz | 46527 | 39442 to 65761 | all |
-| Quality factor, 12.5 kHz range | at least 1.7, at most 2.3 |  | 1.996 | 2.021 | slow_hot |
-| Quality factor, 50 kHz range | at least 1.7, at most 2.3 |  | 2.025 | 2.114 | slow_hot |
-| Band-pass gain at f0, 12.5 kHz range | at least -1.5, at most 1.5 | dB | -0.06484 | -0.1089 | fast |
-| Band-pass gain at f0, 50 kHz range | at least -1.5, at most 1.5 | dB | 0.06986 | 0.4795 | slow_hot |
-| Quality factor, 12.5 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.876 to 2.033 | 1.876 | tt sample 2 |
-| Quality factor, 50 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.867 to 2.058 | 1.867 | tt sample 2 |
-| Band-pass gain at f0, 12.5 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.638 to 0.6223 | -0.638 | tt sample 2 |
-| Band-pass gain at f0, 50 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.6831 to 0.7258 | 0.7258 | tt sample 6 |
-| THD, 100 mVpp at f0, 12.5 kHz range | at most -45 | dB | -58.53 | -49.23 | slow |
-| THD, 100 mVpp at f0, 50 kHz range | at most -45 | dB | -53.24 | -48.94 | slow |
-| THD, 100 mVpp at f0, 12.5 kHz range, stretch | at most -55 | dB | -58.53 | -49.23 | slow |
-| THD, 100 mVpp at f0, 50 kHz range, stretch | at most -55 | dB | -53.24 | -48.94 | slow |
-| THD, 100 mVpp at f0, 12.5 kHz range, mismatch | at most -45 | dB | -57.39 to -47.24 | -47.24 | tt sample 7 |
-| THD, 100 mVpp at f0, 50 kHz range, mismatch | at most -45 | dB | -61.09 to -46.13 | -46.13 | tt sample 7 |
-| Output noise f0/2 to 2f0 over gain at f0, 12.5 kHz range | at most 50 | uV | 82.69 | 82.69 | tt |
-| Output noise f0/2 to 2f0 over gain at f0, 50 kHz range | at most 50 | uV | 143.7 | 143.7 | tt |
-| Supply current, both ranges | at most 200 | uA | 71.09 | 71.09 | tt |
-| Phase margin, summing stage in its resistor feedback | at least 45 | deg | 74.23 | 61.31 | slow_rlow |
-| Phase margin, integrator in its resistor feedback | at least 45 | deg | 61.85 | 54.04 | slow_rlow |
-| Phase margin, feedback stage in its resistor feedback | at least 45 | deg | 92.66 | 78.66 | fast |
-| Phase margin, Vc replica loop, trim codes 0 and 31 | at least 45 | deg | 88.85 | 77.44 | slow |
-| VDD minus Vc, trim codes 0 and 31 | at least 0.2 | V | 0.58 | 0.2234 | slow_hot |
-| Supply ramp to Vc within 1 %, from Vc at 0 and at VDD | at most 500 | us | 32.08 | 40.42 | slow_hot |
-| Rejection of the other carrier, mid-scale trim | at least 15 | dB | 16.77 | 16.77 | tt |
-| Gain at the selected carrier, mid-scale trim | at least -2, at most 1.5 | dB | -0.134 | -0.134 | tt |
-| Rejection of the other carrier, after trim | at least 15 | dB | 17.33 | 16.75 | slow_rlow |
-| Gain at the selected carrier, after trim | at least -2, at most 1.5 | dB | 0.111 | 0.132 | slow |
+| Centre frequency, 12.5 kHz range, after trim | at least 11500, at most 13500 | Hz | 12550 | 12023 | slow_hot |
+| Centre frequency, 50 kHz range, after trim | at least 46000, at most 54000 | Hz | 49847 | 47754 | slow_hot |
+| Centre frequency, 12.5 kHz range, after trim, within 4 % | at least 12000, at most 13000 | Hz | 12550 | 12023 | slow_hot |
+| Centre frequency, 50 kHz range, after trim, within 4 % | at least 48000, at most 52000 | Hz | 49847 | 47754 | slow_hot |
+| Centre frequency, 12.5 kHz range, mid-scale trim code | no limit | Hz | 12550 | 10442 to 17561 | all |
+| Centre frequency, 50 kHz range, mid-scale trim code | no limit | Hz | 49847 | 41404 to 69827 | all |
+| Quality factor, 12.5 kHz range | at least 1.7, at most 2.3 |  | 1.946 | 1.919 | slow |
+| Quality factor, 50 kHz range | at least 1.7, at most 2.3 |  | 1.85 | 1.781 | slow |
+| Band-pass gain at f0, 12.5 kHz range | at least -1.5, at most 1.5 | dB | -0.3218 | -0.4416 | slow_rlow |
+| Band-pass gain at f0, 50 kHz range | at least -1.5, at most 1.5 | dB | -0.7984 | -1.122 | slow |
+| Quality factor, 12.5 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.909 to 1.979 | 1.909 | tt sample 3 |
+| Quality factor, 50 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.798 to 1.879 | 1.798 | tt sample 3 |
+| Band-pass gain at f0, 12.5 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.5429 to 0.02463 | -0.5429 | tt sample 5 |
+| Band-pass gain at f0, 50 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -1.053 to -0.4895 | -1.053 | tt sample 5 |
+| THD, 100 mVpp at f0, 12.5 kHz range | at most -45 | dB | -44.09 | -40.43 | fast |
+| THD, 100 mVpp at f0, 50 kHz range | at most -45 | dB | -46.44 | -41.47 | fast |
+| THD, 100 mVpp at f0, 12.5 kHz range, stretch | at most -55 | dB | -44.09 | -40.43 | fast |
+| THD, 100 mVpp at f0, 50 kHz range, stretch | at most -55 | dB | -46.44 | -41.47 | fast |
+| THD, 100 mVpp at f0, 12.5 kHz range, mismatch | at most -45 | dB | -46.62 to -40.87 | -40.87 | tt sample 4 |
+| THD, 100 mVpp at f0, 50 kHz range, mismatch | at most -45 | dB | -48.81 to -42.41 | -42.41 | tt sample 4 |
+| Output noise f0/2 to 2f0 over gain at f0, 12.5 kHz range | at most 50 | uV | 20.37 | 20.37 | tt |
+| Output noise f0/2 to 2f0 over gain at f0, 50 kHz range | at most 50 | uV | 37.36 | 37.36 | tt |
+| Supply current, both ranges | at most 200 | uA | 114.5 | 114.5 | tt |
+| Phase margin, summing stage in its resistor feedback | at least 45 | deg | 67.8 | 51.53 | slow_rlow |
+| Phase margin, integrator in its resistor feedback | at least 45 | deg | 60.94 | 55.68 | slow_hot |
+| Phase margin, feedback stage in its resistor feedback | at least 45 | deg | 102.4 | 92.75 | fast |
+| Phase margin, Vc replica loop, trim codes 0 and 31 | at least 45 | deg | 87.93 | 86.6 | slow_hot |
+| VDD minus Vc, trim codes 0 and 31 | at least 0.2 | V | 0.5927 | 0.2808 | slow_hot |
+| Supply ramp to Vc within 1 %, from Vc at 0 and at VDD | at most 500 | us | 143.2 | 193 | slow_hot |
+| Rejection of the other carrier, mid-scale trim | at least 15 | dB | 17 | 17 | tt |
+| Gain at the selected carrier, mid-scale trim | at least -2, at most 1.5 | dB | -0.786 | -0.786 | tt |
+| Rejection of the other carrier, after trim | at least 15 | dB | 17 | 16.52 | slow_hot |
+| Gain at the selected carrier, after trim | at least -2, at most 1.5 | dB | -0.783 | -1.001 | slow_rlow |
 | Model centre frequency against the transistors | at least -3, at most 3 | % | not built | | |
 | Control logic self-checking bench, failed checks | at most 0 |  | not built | | |
 | Control logic outputs unknown after reset | at most 0 |  | not built | | |
 | Control logic worst setup slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
 | Control logic worst hold slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
 | Control logic routing and DRC violations | at most 0 |  | not built | | |
+| Loaded gain of the BP buffer of S at 50 kHz | at least 0.97 |  | 0.977 | 0.9698 | slow_hot |
+| Loaded gain of the LP buffer of A at 50 kHz | at least 0.97 |  | 0.9811 | 0.9742 | slow_hot |
+| Spread of the three centre frequencies, 50 kHz range | at most 1 | % | 0.7629 | 1.062 | slow_rlow |
+| Spread of the three centre frequencies, 12.5 kHz range | at most 1 | % | 0.1849 | 0.2733 | slow_rlow |
+| Centre frequency at code 15, 50 kHz range, mismatch sigma over mean | at most 0.02 |  |  | 0.02022 | tt, sigma/mean of 8 samples |
+| Centre frequency at code 15, 12.5 kHz range, mismatch sigma over mean | at most 0.02 |  |  | 0.02006 | tt, sigma/mean of 8 samples |
+| Centre frequency, 50 kHz range, after trim, mismatch at the trim range's ends | at least 46000, at most 54000 | Hz |  | 51664 | slow sample 4 |
+| Centre frequency, 12.5 kHz range, after trim, mismatch at the trim range's ends | at least 11500, at most 13500 | Hz |  | 13024 | slow sample 4 |
+| Quality factor, 50 kHz range, three sigmas of mismatch at slow | at least 1.7, at most 2.3 |  |  | 1.711 | slow, 3sigma of 8 samples |
+| Quality factor, 12.5 kHz range, three sigmas of mismatch at slow | at least 1.7, at most 2.3 |  |  | 1.849 | slow, 3sigma of 8 samples |
+| Band-pass gain at f0, 50 kHz range, three sigmas of mismatch at slow | at least -1.5, at most 1.5 | dB |  | -1.875 | slow, 3sigma of 8 samples |
+| Band-pass gain at f0, 12.5 kHz range, three sigmas of mismatch at slow | at least -1.5, at most 1.5 | dB |  | -1.154 | slow, 3sigma of 8 samples |
+| THD, 100 mVpp at f0, 50 kHz range, mismatch at the worst corner | at most -45 | dB |  | -41.98 | slow_rlow sample 4 |
+| THD, 100 mVpp at f0, 12.5 kHz range, mismatch at the worst corner | at most -45 | dB |  | -41.62 | slow_rlow sample 4 |
+| BP from VCM after a range change under 100 mVpp at the new f0 | at most 0.15 | V | 0.0489 | 0.0497 | slow_hot |
+| Settling to 1 % after a range change, in periods of the new carrier | at most 5 |  | 2.465 | 3.001 | slow_hot |
 
-The output noise misses its limit. The stages' own output pairs, copies and crossing mirrors run at 1 uA for distortion, and their current noise now dominates (stage A alone gives 115 uV in the 50 kHz range). Every row not met and every part not built yet is listed in signoff/pending, and the attempts on the missed rows are recorded in doc/attempts.
+Output noise now meets its limit and the design's 40 uV goal in both ranges (37.4 and 20.4 uV), after the impedance level was lowered by 2.5 and every stage was redesigned for low current noise (Output noise attempts). The supply current is 114.5 uA against the plan's 145 uA.
 
-The project adds two rows of its own for the design review's buffer case: each buffer in the resonator must keep a loaded gain of at least 0.97 at every corner. In the clean-clone CI run at commit 1526d49 (2026-12-25, same circuit as aa6ea57) the loop bench reads 0.976 (BP buffer of S) and 0.985 (LP buffer of A) at tt, and at worst 0.971 and 0.983 at slow_hot.
+THD misses -45 dB at fast (-41.5 and -40.4 dB), at tt in the 12.5 kHz range (-44.1 dB) and on the worst mismatch samples. At the 32 kohm level the X loops keep a gain of only 15 to 50 at f0, so X of B misses the mirror of LP by several percent with a large second harmonic (distortion attempts 6 to 8). The BP buffer of S reads 0.9698 at slow_hot against its own row of 0.97, the spread of the three centre frequencies reaches 1.06 % at the untrimmed 73 kHz of slow_rlow, the untrimmed f0 spreads by 2.02 % (one sigma) against 2 %, and the 50 kHz gain reaches -1.88 dB at three sigmas at slow. Each of these is listed in signoff/pending with its figure. The stretch rows (f0 within 4 % after trim, THD under -55 dB) are missed: after trim f0 reads 47754 Hz at slow_hot.
 
-The stretch rows, which the specification prints and gates nothing on, are missed in the run of the table. After trim the centre frequency reads 13164 Hz in the 12.5 kHz range at slow_rlow and 47666 Hz in the 50 kHz range at slow_hot, against 4 %. In the trim search's log of that CI run, the code is chosen once at 27 C and 1.8 V (code 28 for ss with the passives low, where the two ranges read 12675 Hz and 49157 Hz), so the range ratio term of 2.8 % and the drift of the trimmed filter from 27 C to -40 C (+3.9 %) and to 85 C (-3.0 %) add up past the stretch window, but stay inside the 8 % rows. THD reaches -49.2 and -48.9 dB at slow against the -55 dB stretch; the attempts are in doc/attempts.
-
-The corners ff at -40 C with passives low and high, which the specification's ranges allow but the sign-off list does not hold, were run by hand (`make crossings`). THD reads -50.3 and -56.9 dB at fast_cold and -53.2 and -59.0 dB at fast_cold_rhigh (50 kHz and 12.5 kHz ranges), and the replica loop keeps 86.8 and 54.3 degrees of phase margin.
+The drawn core has its own configuration, signoff/stage_s.toml. DRC (KLayout and Magic), LVS, extraction and its planted layout fault pass; its own row, the X tracking of the core alone at 50 kHz, reads 0.941 at fast on the extracted netlist against 0.95 and stands in the pending list.
 
 ## 3 Use
 
@@ -84,9 +98,9 @@ make typ     # whole filter at tt in both ranges: f0, Q, gain and supply current
 make test    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`make corners` repeats `make typ` over the five corners with the 8-seed mismatch run, and `make crossings` runs the replica, thd and loop benches at the hand-run corner crossings. Both are kept out of CI because of their run time. `make test` takes about 20 minutes on 8 cores.
+`make layout` draws the core (stage S with its R1 string) with Magic from the kit's device generators into build/layout, and `make extract` extracts it and runs its own bench and the whole filter's trim, thd and noise benches on the extracted netlist. Every whole-filter bench simulates the drawn core from its extraction, because signoff/kimos.toml gives stage_s its layout. `make corners` repeats the ac and supply benches over the five corners with the 8-seed mismatch run and adds the 150 mVpp overload run, and `make crossings` runs the replica, thd and loop benches at the corner crossings and the trim bench with 8 mismatch samples at fast_cold_rhigh and slow_hot_rhigh. Both fail when a simulation fails or a figure is missing, and both are kept out of CI because of their run time.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys and the SKY130 PDK under PDK_ROOT. Only a SIGNOFF PASS verdict is signed off. Every row that is not met yet, and every part that is not built yet, is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys, Magic, KLayout and the SKY130 PDK under PDK_ROOT. Only a SIGNOFF PASS verdict is signed off. Every row that is not met yet, and every part that is not built yet, is listed in signoff/pending.
 
 ## 4 Pins
 
@@ -109,12 +123,12 @@ The files are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| spice/ | one SPICE subcircuit per block, and the top level kimos.spice |
+| spice/ | one SPICE subcircuit per block, the drawn core stage_s and the top level kimos.spice |
 | rtl/ | kimos_ctrl, combinational SystemVerilog |
-| flow/ | Yosys synthesis of kimos_ctrl to sky130_fd_sc_hd |
-| benches/ | ngspice decks of the sign-off benches |
-| tools/ | trim search and trimmed benches, FFT and THD, noise split, KHN equations, netlist writer, results table |
-| tests/ | pytest tests, with the generator of their self-made cases in tests/cases (the cases are written for each run, not committed) and the planted fault in tests/faults |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
-| crossings/ | the configuration of the hand-run corner crossings |
-| doc/ | design review table, failure log, recorded attempts |
+| flow/ | Yosys synthesis of kimos_ctrl, and the layout script of the drawn core with its plot |
+| benches/ | ngspice decks of the sign-off benches, and the templates that the trimmed benches fill |
+| tools/ | trim search and trimmed benches, FFT and THD, range settling, noise split, KHN equations, netlist writers, results table |
+| tests/ | pytest tests, with the generator of their self-made cases in tests/cases (the cases are written for each run, not committed) and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations of the filter and of the drawn core, the copied limits and the pending list |
+| crossings/ | the configuration of the hand-run corner crossings and the overload run |
+| doc/ | design review table, failure log, corner record, recorded attempts and plots |

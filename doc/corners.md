@@ -1,31 +1,40 @@
 # Corner and mismatch record
 
-`make corners` runs the ac and supply benches at the five sign-off corners,
-each with 8 fixed-seed mismatch samples. The figures below were copied from
-its log of 2026-12-25 (build/corners/corners.log, 19.7 minutes on 8 cores),
-made on the design of the commit that added this record. f0 is at code 13,
-untrimmed. Q and gain are the worse of code 13 and the code that the trim
-search finds for the sample.
+## 1 Five corners of the sign-off run
 
-The first table gives the nominal sample of each corner.
+The figures of the five sign-off corners and of the mismatch samples come
+from the full run of `signoff run signoff/kimos.toml` at commit 512e51b
+(2026-12-25), whose table is section 2 of the README. The worst corners were
+slow for Q (1.78 in the 50 kHz range) and gain (-1.12 dB), fast for THD
+(-41.5 and -40.4 dB), slow_hot for the buffer gains and Vc headroom (0.28 V),
+and slow_rlow for the X-loop margin of S (51.5 degrees).
 
-| Corner | f0, 50 kHz range | Q | Gain | f0, 12.5 kHz range | Q | Gain | Supply current |
-|---|---|---|---|---|---|---|---|
-| tt | 46527 Hz | 2.025 | 0.07 dB | 11961 Hz | 1.996 | -0.06 dB | 71.1 uA |
-| slow | 39442 Hz | 2.035 | 0.16 dB | 10114 Hz | 1.989 | -0.06 dB | 63.2 uA |
-| slow_rlow | 65761 Hz | 2.064 | 0.29 dB | 16935 Hz | 2.011 | -0.04 dB | 63.3 uA |
-| slow_hot | 61279 Hz | 2.114 | 0.48 dB | 15784 Hz | 2.021 | 0.07 dB | 69.5 uA |
-| fast | 57270 Hz | 2.060 | 0.19 dB | 14761 Hz | 1.993 | -0.11 dB | 75.9 uA |
+## 2 Trim
 
-The second table gives the spread of the 8 mismatch samples at each corner.
+The geometric ladder puts tt at code 15, where the untrimmed f0 reads 49847
+and 12550 Hz (-0.3 and +0.4 %). The trim search of that run chose codes 7
+(slow), 15 (tt), 25 (fast) and 28 (slow_rlow and slow_hot), so every
+corner's 27 C code lies at least three codes from either end. After trim the
+mismatch samples at slow and slow_rlow, each trimmed with its own code,
+stayed within the 8 % rows in both ranges.
 
-| Corner | Q, 50 kHz range | Gain, 50 kHz range | Q, 12.5 kHz range | Gain, 12.5 kHz range | f0 sigma, 50 kHz range |
-|---|---|---|---|---|---|
-| tt | 1.867 to 2.059 | -0.68 to 0.73 dB | 1.876 to 2.033 | -0.64 to 0.62 dB | 3.05 kHz |
-| slow | 1.787 to 2.082 | -1.01 to 0.93 dB | 1.817 to 2.052 | -0.88 to 0.87 dB | 2.96 kHz |
-| slow_rlow | 1.815 to 2.111 | -0.85 to 1.01 dB | 1.828 to 2.060 | -0.80 to 0.86 dB | 4.54 kHz |
-| slow_hot | 1.914 to 2.145 | -0.40 to 0.95 dB | 1.901 to 2.050 | -0.46 to 0.57 dB | 3.51 kHz |
-| fast | 1.904 to 2.078 | -0.58 to 0.69 dB | 1.900 to 2.031 | -0.59 to 0.49 dB | 3.56 kHz |
+## 3 Runs not made
 
-Every Q and gain holds its limit in every sample. The untrimmed f0 spreads by
-about 6.5 % (one sigma) between samples, which the per-chip trim takes out.
+`make corners` (with the 150 mVpp overload run) and `make crossings` (with
+the trim bench on 8 mismatch samples at fast_cold_rhigh and slow_hot_rhigh)
+were started on the final circuit and stopped unfinished, so that the
+sign-off run had the machine. No figure of theirs is claimed here, and both
+stand in signoff/pending.
+
+## 4 Distortion budget
+
+Section 3.5 of the architecture refers each element's terms to BP through
+its own path and adds them in amplitude. With the budgets of -55 dB for each
+string and -60 dB for each X follower and buffer, BP's response at 2f0 and
+3f0 (about -10 and -15 dB against f0 at Q = 2) takes the strings' third
+harmonics to about -70 dB and the followers' second harmonics to about
+-70 dB, while the BP buffer's terms reach the output as they are. Three
+strings, four followers and the BP buffer then add to about -50 dB. The
+measured THD of the run (-46.4 dB at tt, -41.5 dB at fast) exceeds that
+budget, because the X loops' tracking error at f0 (several percent in stage
+B) is far larger than the budget assumed (distortion attempts 6 to 8).

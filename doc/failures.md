@@ -185,3 +185,55 @@ the ring with n-well and left a fixed bounding box on the cell. Once the GDS
 was flattened every NMOS inside a deep n-well ring failed to extract as a
 device. The rings are drawn with the dnwell substrate type and the property
 is removed.
+
+## 25 Noise from stage S's buffer sink
+
+The unfiltered reference diode of stage S gave 16 uV of the 50 kHz range's
+noise, almost all of it through the 20:1 mirror of the buffer sink onto BP.
+The sink now has its own degenerated 1 uA diode and a gate filter (1.5 Mohm
+and 30 pF of MOS gate, a corner near 3 kHz).
+
+## 26 Degenerated class-AB output pairs short of transconductance
+
+Poly degeneration of 75 to 100 kohm under the output NMOS and its copies
+took their noise under the allocation, but left the X stages' transconductance
+below the 32 kohm loads. drive_n then swung about 0.25 V at the 1.6 uA peaks,
+the short input pairs and the bare load mirror had too little drain
+resistance there, and the X loops lost most of their gain on the NMOS half
+cycle. THD fell to -27 dB with the redesigned icfoa_n and -40 dB with the
+redesigned icfoa_p. In icfoa_n the same degeneration pushed the crossing
+mirror's diode out of saturation at the peaks under a cascode gate set for
+the rest current. The fixes were input pairs of l=4 with their bodies at VDD,
+a cascode on the load mirror output and casc_x set for the peak current in
+icfoa_n, and in icfoa_p the degeneration halved to 37.5 kohm with 2 uA tails.
+
+## 27 Lost margin on the PMOS half of icfoa_n
+
+drive_p hears drive_n only through the 0.5 uA class-AB link, and the eight
+PMOS output and copy gates on it make a pole near the X loop's crossover.
+With the long input pairs stage A's X loop kept only 27 degrees at slow. A
+Miller pair from drive_p to X closes the PMOS half locally and gives 55
+degrees or more at every corner. Its current reaches X but not Z or ZC,
+which lowers Q and the gain in the 50 kHz range.
+
+## 28 Lead capacitor across R4 after the stages changed
+
+A 5 pF capacitor across R4 offset the excess phase of the first-cut
+integrators, whose Q in the 50 kHz range reached 2.32 at slow_hot. With the
+recut stages the same capacitor pulled Q to 1.65 and the gain to -1.8 dB at
+slow, so it was removed.
+
+## 29 Follower gain limited by its own output conductance
+
+The BP follower's loaded gain stayed near 0.965 however wide it was drawn,
+because its own gds (about 9 uS at 38 uA) adds to the 15.6 uS of R5/2. A
+native device (nfet_03v3_nvt) with its gate on Z now holds the follower's
+drain about 0.5 V above W, so its Vds no longer moves with the signal, and
+the gain reads 0.970 to 0.980 over the corners.
+
+## 30 Serpentine resistors in the drawn core
+
+Long res_high_po bodies drawn with the generator's snake option extracted
+with lengths that depended on their surroundings in the flat layout, and LVS
+failed (1480.5 against 1500 um). They are drawn as straight fingers in
+series.

@@ -17,3 +17,32 @@ with the window of the thd bench. The tt figures of attempts 3 to 5 are the
 thd bench at tt (`signoff sim signoff/kimos.toml thd --corner tt --samples
 0`), and the other corners of attempts 3 and 4 come from the whole runs
 (`signoff run signoff/kimos.toml`) made right after each change.
+
+## At the 32 kohm impedance level
+
+Lowering the impedance level by 2.5 raised every signal current by the same
+factor (1.6 uA peak in R4 and in the net X currents of S and B) while the
+class-AB rest currents stayed near 1 uA for noise. The attempts below were
+judged with the thd bench on all five corners (`signoff sim
+signoff/kimos.toml thd --samples 0`, the drawn core extracted where it
+existed), and the figures are the 50 kHz and 12.5 kHz ranges.
+
+| No. | Change | tt | slow | slow_rlow | slow_hot | fast |
+|---|---|---|---|---|---|---|
+| 6 | impedance level lowered, first-cut stages, units W/L 6/20 | -42.1, -47.1 | | -37.2, -42.1 | | |
+| 7 | units W/L 3.3/10, stage S recut (37.5 kohm degeneration, 2 uA tails, bootstrapped buffer), first-cut A and B | -44.6, -46.5 | -41.8, -43.7 | -43.0, -45.0 | -44.3, -45.7 | -44.6, -45.9 |
+| 8 | stages A and B recut for noise with long input pairs, a cascoded load mirror and a PMOS-side Miller pair | -46.4, -44.1 | -50.2, -49.7 | -48.7, -48.2 | -46.8, -45.1 | -41.5, -40.4 |
+
+Attempt 6 comes from the whole run made right after the impedance change
+(tt from the thd bench alone). A transient of the X terminals showed the
+cause: X of S missed 2 VCM - V(IN) by about 10 % at f0 and X of B missed
+2 VCM - V(LP) by 11 %, with their second harmonics at -42 and -38 dB of their
+Y signals, because the X loops keep a gain of only 15 to 50 at f0 against the
+100 that the plan asks for. Shorter units took several pF of channel
+capacitance off the X nodes (attempt 7, +3 dB at tt). The noise-lean icfoa_n
+first read -27 dB, because its degenerated output pair starved the X loop on
+the NMOS half cycle (failure log, item 26), and attempt 8 recovers it. The
+rows stay in signoff/pending with the figures of the full run in the README.
+The fast corner is now the worst, and the next step is more X-loop gain at
+f0 in stage B, whose tracking error still carries the largest second
+harmonic.
