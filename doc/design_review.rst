@@ -90,8 +90,8 @@ now covers it.
        THD can read 4 to 5 dB better than shipped.
      - THD margin
      - thd runs at the code found by the trim search for the corner, and the
-       ac bench reports Q and gain as the worse of code 13 and that code.
-       f0 without trim stays at code 13.
+       ac bench reports Q and gain as the worse of mid-scale (now code 15) and that code.
+       f0 without trim is taken at mid-scale, code 15 since the geometric ladder.
      - thd, q and gain rows
    * - 11
      - One static code must serve both ranges. A search per range hides the
