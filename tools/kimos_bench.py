@@ -115,12 +115,15 @@ def ac_run(workdir, header, code, tag, log=None, search=False):
     Poles in the right half-plane give the same magnitude response but turn
     the phase the other way through f0, so Q is printed negative for them.
     A search run takes only f0 from a coarser sweep, which cuts its time.
+    A run with a log also prints Vc from an operating point of its own.
     """
     sweep = {"SPAN": 10, "POINTS": 50, "FINE": 0} if search else {"SPAN": 10, "POINTS": 200, "FINE": 1}
-    deck = fill("trim_ac.sp.in", HEADER=header, CODE=code, **sweep)
+    deck = fill("trim_ac.sp.in", HEADER=header, CODE=code, VC=int(log is not None), **sweep)
     kinds = (("f0", "_hz"), ("q", "")) if search else \
         (("f0", "_hz"), ("f0_peak", "_hz"), ("f0_phase", "_hz"), ("q", ""), ("gain", "_db"))
     expect = [f"{kind}_{band}{unit}" for band in TARGET for kind, unit in kinds]
+    if log is not None:
+        expect += [f"vc_{band}" for band in TARGET]
     figures = run(workdir, f"ac_{tag}_code{code}", deck, expect)
     if log is not None:
         log.update(figures)
@@ -165,15 +168,18 @@ def predicted_code(code, result):
     return min(CODES - 1, max(0, round(code + steps)))
 
 
-def search(simulate):
+def search(simulate, known=None):
     """Trim search from mid-scale along the geometric ladder, then the neighbour.
 
     simulate(code) returns the ac figures of both ranges. A higher code adds
     one ladder step of resistance and lowers f0 by the same ratio, so the run
     at the nominal code predicts the code, and one run there and one at the
-    neighbour on the side of its remaining error settle it.
+    neighbour on the side of its remaining error settle it. Runs already made
+    at the trim conditions are passed in known and not repeated.
     """
-    results = {NOMINAL_CODE: simulate(NOMINAL_CODE)}
+    results = dict(known or {})
+    if NOMINAL_CODE not in results:
+        results[NOMINAL_CODE] = simulate(NOMINAL_CODE)
     code = predicted_code(NOMINAL_CODE, results[NOMINAL_CODE])
     if code not in results:
         results[code] = simulate(code)
@@ -189,16 +195,23 @@ def worst(values, nominal):
     return max(values, key=lambda value: abs(value - nominal))
 
 
-def trimmed_code(workdir):
+def at_trim_conditions():
+    """True when the corner itself runs at the trim temperature and supply."""
+    corner = open(os.environ["SIGNOFF_HEADER"]).read()
+    return header_at(os.environ["SIGNOFF_HEADER"], TRIM_TEMP, TRIM_VDD) == corner
+
+
+def trimmed_code(workdir, known=None):
+    """The trim code and the f0 figures of both ranges at it, at the trim conditions."""
     header = os.path.join(workdir, "header_trim.spice")
     with open(header, "w") as handle:
         handle.write(header_at(os.environ["SIGNOFF_HEADER"], TRIM_TEMP, TRIM_VDD))
-    code, results = search(lambda c: ac_run(workdir, header, c, "search", search=True))
+    code, results = search(lambda c: ac_run(workdir, header, c, "search", search=True), known)
     trail = ", ".join(f"{c}:{results[c]['50k']['f0']:.0f}/{results[c]['12k5']['f0']:.0f}"
                       for c in results)
     print(f"# trim search at {TRIM_TEMP} C, {TRIM_VDD} V (code:f0_50k/f0_12k5 Hz): {trail}")
     print(f"# trim code {code}")
-    return code
+    return code, results[code]
 
 
 # ----------------------------------------------------------------------------- transient runs
@@ -217,7 +230,8 @@ def tran_run(workdir, header, code, band, tones, selected=None, other=None, cycl
     that pass before the analysed cycles.
     """
     fundamental = min(tone[0] for tone in tones)
-    step = 1.0 / (fundamental * 400)
+    highest = max(tone[0] for tone in tones)
+    step = min(1.0 / (fundamental * 200), 1.0 / (highest * 50))
     tstop = settle * settle_time(TARGET[band] if band else fundamental) + cycles / fundamental
     tstop = math.ceil(tstop * fundamental - 1e-9) / fundamental
     nodes = ["src"] + [f"tone{index}" for index in range(1, len(tones))] + ["cm"]
@@ -239,10 +253,10 @@ def tran_run(workdir, header, code, band, tones, selected=None, other=None, cycl
 # ----------------------------------------------------------------------------- benches
 
 def bench_ac(workdir):
-    code = trimmed_code(workdir)
     header = os.environ["SIGNOFF_HEADER"]
     figures = {}
     nominal = ac_run(workdir, header, NOMINAL_CODE, "corner", figures)
+    code, _ = trimmed_code(workdir, {NOMINAL_CODE: nominal} if at_trim_conditions() else None)
     trimmed = nominal if code == NOMINAL_CODE else ac_run(workdir, header, code, "corner")
     for band in TARGET:
         print(f"f0_{band}_hz = {nominal[band]['f0']:.6g}")
@@ -266,16 +280,23 @@ def khn_parts(workdir, header, figures):
 
 
 def bench_trim(workdir):
-    code = trimmed_code(workdir)
+    code, _ = trimmed_code(workdir)
     result = ac_run(workdir, os.environ["SIGNOFF_HEADER"], code, "corner")
     for band in TARGET:
         print(f"f0_{band}_hz = {result[band]['f0']:.6g}")
 
 
+def corner_f0(workdir, header, code, trimmed):
+    """f0 of both ranges at the corner, from the trim search where the conditions are the same."""
+    if at_trim_conditions():
+        return trimmed
+    return ac_run(workdir, header, code, "corner", search=True)
+
+
 def bench_thd(workdir):
-    code = trimmed_code(workdir)
+    code, trimmed = trimmed_code(workdir)
     header = os.environ["SIGNOFF_HEADER"]
-    result = ac_run(workdir, header, code, "corner")
+    result = corner_f0(workdir, header, code, trimmed)
     for band in TARGET:
         stem = tran_run(workdir, header, code, band, [(result[band]["f0"], 0.05)])
         _, amplitudes = spectrum.analyse(stem, 1, 4, 9)
@@ -284,9 +305,9 @@ def bench_thd(workdir):
 
 def bench_overload(workdir):
     """THD at 150 mVpp, and at 100 mVpp after a spell of 150 mVpp."""
-    code = trimmed_code(workdir)
+    code, trimmed = trimmed_code(workdir)
     header = os.environ["SIGNOFF_HEADER"]
-    result = ac_run(workdir, header, code, "corner")
+    result = corner_f0(workdir, header, code, trimmed)
     for band in TARGET:
         f0 = result[band]["f0"]
         stem = tran_run(workdir, header, code, band, [(f0, 0.075)], tag="_150mvpp")
@@ -304,7 +325,7 @@ def bench_overload(workdir):
 
 def bench_carrier(workdir, code=None):
     if code is None:
-        code = trimmed_code(workdir)
+        code, _ = trimmed_code(workdir)
     header = os.environ["SIGNOFF_HEADER"]
     tones = [(TARGET["12k5"], 0.025), (TARGET["50k"], 0.025)]
     orders = {"12k5": (1, 4), "50k": (4, 1)}
