@@ -14,7 +14,7 @@ stage and prints the largest device groups.
 | 4 | X stages without offset, cascoded copies | 143.5 uV | 82.6 uV | stage A 115.0, stage B 73.6, stage S 38.8 uV |
 | 5 | impedance level lowered by 2.5 (32 kohm units, 100 and 400 pF banks), first-cut stages | 95.7 uV | 57.9 uV | stage A 69.0, stage B 58.8, stage S 25.7 uV |
 | 6 | stage S: NMOS Z path on 75 kohm poly, buffer sink on its own filtered reference; A and B: Z-path groups on 100 kohm poly, bias gates filtered (1 Mohm, 65 pF), 5 uA input tails | see below | see below | S 11.8, A 24.0, B 16.3 uV |
-| 7 | stages recut for distortion (S with 37.5 kohm and 2 uA tails, A and B with long pairs and a cascoded load mirror), units at W/L 3.3/10 | RUN7_50K | RUN7_12K5 | RUN7_SHARES |
+| 7 | stages recut for distortion (S with 37.5 kohm and 2 uA tails, A and B with long pairs and a cascoded load mirror), units at W/L 3.3/10 | 37.4 uV | 20.4 uV | stage A 27.8, stage B 19.2, stage S 14.5 uV |
 
 Attempt 5 is the trial of architecture section 3.1 on the project's own
 benches: the impedance change alone took the 50 kHz range from 143.5 to
@@ -27,3 +27,7 @@ distortion, because the degenerated output pairs left the X loops short of
 gain (the distortion attempts), which attempt 7 recovers in part. The largest
 groups in attempt 6 were stage A's follower input device (9.1 uV) and the
 degenerated crossing mirrors of A (6.4 to 6.7 uV each).
+
+The figures of attempt 7 come from the full sign-off run at commit 512e51b,
+with stage S drawn and extracted. Both ranges meet the 50 uV limit and the
+40 uV goal, so the noise rows are closed.
