@@ -102,15 +102,19 @@ xtail_x_d    tail_x      bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * pairs
-* Y and XS share the sum side, so V(X) settles at 2 VCM - V(Y)
-xin_y        sum         Y           tail_y      tail_y sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_yr       drive_n     VCM         tail_y      tail_y sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_x        sum         XS          tail_x      tail_x sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_xr       drive_n     VCM         tail_x      tail_x sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Y and XS share the sum side, so V(X) settles at 2 VCM - V(Y). The layout
+* draws each device as two 4 um fingers, which carry half again the gds of
+* one 8 um finger, so nf=2 is given here. The long channel moves the X loop's
+* pole from about 50 kHz to 30 kHz at ff, which leaves the loop error at f0
+* nearer quadrature, so X follows IN more closely.
+xin_y        sum         Y           tail_y      tail_y sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xin_yr       drive_n     VCM         tail_y      tail_y sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xin_x        sum         XS          tail_x      tail_x sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xin_xr       drive_n     VCM         tail_x      tail_x sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * load mirror
 * lvt units at the density of the output NMOS, 2 uA on 37.5 kohm, so sum
@@ -247,10 +251,12 @@ xz_p_cas     Z           casc_p      z_src       VDD    sky130_fd_pr__pfet_01v8_
 * -----------------------------------------------------------------------------
 
 * follower
-* Own p-well at W, weak inversion near 1 uA a finger. R5/2 loads BP with
-* 16 uS, so 38 uA buys about 0.98 once the drain is bootstrapped.
-xbuf         buf_drain   Z           W           W      sky130_fd_pr__nfet_01v8_lvt w=600 l=1.5 nf=40
-+ ad=87.0 as=91.35 pd=615.8 ps=646.59
+* Own p-well at W, weak inversion at 1 uA a finger. R5/2 loads BP with
+* 16 uS at tt and about 21 uS where the replica pulls R5 down with the low
+* poly corner. Near weak inversion gm only grows with current, so 42 uA is
+* needed to hold 0.972 at ss and 85 C with the drain bootstrapped.
+xbuf         buf_drain   Z           W           W      sky130_fd_pr__nfet_01v8_lvt w=630 l=1.5 nf=42
++ ad=91.35 as=95.7 pd=646.59 ps=677.38
 
 * drain bootstrap
 * A native device with its gate on Z holds the follower's drain about 0.5 V
@@ -273,8 +279,8 @@ xbuf_dio_b   buf_ref     buf_ref     buf_ref_s   VSS    sky130_fd_pr__nfet_01v8 
 xbuf_dio_deg buf_ref_s   VSS         VSS                sky130_fd_pr__res_high_po   w=0.35 l=150
 
 * sink gate filter
-* 1.5 Mohm and 30 pF put the corner near 3 kHz. The 38:1 mirror would
-* otherwise carry 38 times the reference noise onto BP. A larger time
+* 1.5 Mohm and 30 pF put the corner near 3 kHz. The 42:1 mirror would
+* otherwise carry 42 times the reference noise onto BP. A larger time
 * constant must not delay the operating point past the benches' settling.
 xbuf_filt    buf_ref     buf_gate    VSS                sky130_fd_pr__res_high_po   w=0.35 l=1500
 xbuf_cap_0   VSS         buf_gate    VSS         VSS    sky130_fd_pr__nfet_01v8_lvt w=90 l=20
@@ -283,7 +289,7 @@ xbuf_cap_1   VSS         buf_gate    VSS         VSS    sky130_fd_pr__nfet_01v8_
 + ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * sink
-* 38 uA in 19 units at the reference density, on 3.95 kohm (0.15 V). The
+* 42 uA in 21 units at the reference density, on 3.57 kohm (0.15 V). The
 * sink needs no cascode, because degeneration leaves its gds far below the
 * 16 uS load.
 xbuf_snk_0   W           buf_gate    buf_snk_s   VSS    sky130_fd_pr__nfet_01v8     w=3 l=1.5 nf=3
@@ -324,10 +330,14 @@ xbuf_snk_17  W           buf_gate    buf_snk_s   VSS    sky130_fd_pr__nfet_01v8 
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
 xbuf_snk_18  W           buf_gate    buf_snk_s   VSS    sky130_fd_pr__nfet_01v8     w=3 l=1.5 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_snk_deg buf_snk_s   VSS         VSS                sky130_fd_pr__res_high_po   w=2.85 l=33.6
+xbuf_snk_19  W           buf_gate    buf_snk_s   VSS    sky130_fd_pr__nfet_01v8     w=3 l=1.5 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_20  W           buf_gate    buf_snk_s   VSS    sky130_fd_pr__nfet_01v8     w=3 l=1.5 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_snk_deg buf_snk_s   VSS         VSS                sky130_fd_pr__res_high_po   w=2.85 l=30.4
 
 * park level replica
-* a 41st follower finger at the same density, its gate and drain on PARK,
+* a 43rd follower finger at the same density, its gate and drain on PARK,
 * sits one follower Vgs above W, the DC level of Z. The bank parks its open
 * units on it.
 xpark_src_a  PARK        bias_p      VDD         VDD    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2

@@ -54,9 +54,9 @@ cw_xb     X_B     VSS 0.20p
 cw_zs     Z_S     VSS 0.15p
 cw_za     Z_A     VSS 0.15p
 cw_bp     BP      VSS 0.20p
-* p-well of the BP follower in its deep n-well, 30 x 20 um, at the working
+* p-well of the BP follower in its deep n-well, 31 x 20 um, at the working
 * reverse bias; the drawn core's extraction carries no well junctions
-cwell_bp  BP      VDD 0.19p
+cwell_bp  BP      VDD 0.20p
 cw_lp     LP      VSS 0.30p
 cw_zcb    ZC_B    VSS 0.02p
 cw_vc     VC      VSS 0.50p

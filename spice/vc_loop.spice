@@ -23,11 +23,13 @@ xmpo  ibo pb  VDD VDD sky130_fd_pr__pfet_01v8     w=6 l=8 nf=3 ad=1.16 as=1.16 p
 
 * ------------------------------------------------------- replica and reference
 
-* sense currents, 0.67 uA each, at the reference diode's W/L of 2/3
-* 128 um2 each keeps their mismatch near 0.3 %, which the replica takes as R
-* Their match sets the replica ratio, so both are long and placed side by side.
-xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* sense currents, about 0.52 uA each at tt
+* Their match sets the replica ratio, so both are placed side by side. At a
+* fixed current the ratio error falls only with L, and 20 um is the longest
+* length the models bin. W is 10.6 rather than 10 because the longer channel
+* carries about 6 % less current at the same W/L.
+xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
+xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
 
 * replica string, eight units
 * 241 kohm at 0.67 uA drops 0.16 V, so the mirror amplifier's offset weighs
@@ -51,23 +53,25 @@ xref  RR   RB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 * ------------------------------------------------------------ mirror amplifier
 
 * tails, the same unit as the sense currents
-xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=8 l=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
+xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
 
 * pairs, RA and RB against VCM
 * The RA and RB devices share the diode side, so yd balances when
 * V(RA) + V(RB) = 2 VCM. Each pair has its own n-well tied to its tail,
 * because the tails sit half a replica drop apart and a body effect would
 * make the two weak-inversion pairs unequal.
-* 64 um2 each keeps their offset near 0.5 mV, 0.3 % of the replica drop
-xmd1a xd  RA  ta  ta  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd1b yd  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd2a xd  RB  tb  tb  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Their offset moves the replica's common mode off VCM, and every 1 mV of
+* it moves f0 by about 0.3 %, so each is 256 um2.
+xmd1a xd  RA  ta  ta  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmd1b yd  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmd2a xd  RB  tb  tb  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * load mirror
 * lvt keeps xd low, so the pairs stay saturated at fast, 85 C, where their
-* Vsg is only about 0.3 V.
+* Vsg is only about 0.3 V. A longer load would match better, but its gate
+* lowers the xd pole, and at 5/20 the sink loop lost about 10 degrees at tt.
 xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 

@@ -28,19 +28,22 @@ xmn3  ns   ns  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1  nf=1 ad=1.16  as=
 * tail, about 3 uA
 xmpt  tail pb  VDD  VDD sky130_fd_pr__pfet_01v8     w=8   l=4  nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* pair, weak inversion for gm
-* 64 um2 each, because the offset against the 0.15 V replica drop sets Vc
-xmpi1 f1   INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=4  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=4  nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+* pair, near weak inversion for gm
+* 512 um2 each holds the offset near 0.7 mV. Every 1 mV here moves f0 by
+* 0.8 %, because it lands on the 0.13 V replica drop.
+xmpi1 f1   INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=8  nf=4 ad=9.28  as=13.92 pd=65.16 ps=97.74
+xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=8  nf=4 ad=9.28  as=13.92 pd=65.16 ps=97.74
 
 * ------------------------------------------------------------- folded branches
 
 * sinks, about 1.7 uA each
 * The output branch keeps about 0.2 uA, well below the input device current,
 * which raises the gain and keeps the load in weak inversion.
-* long, so their mismatch adds little offset at the pair
-xmnf1 f1   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=6.4 l=8  nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xmnf2 f2   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=6.4 l=8  nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* At a fixed current their mismatch falls only with L, so they take the
+* longest length the models bin (20 um). W/L is 0.78 rather than 0.8,
+* which keeps the fold current of the shorter version.
+xmnf1 f1   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=15.5 l=20 nf=2 ad=2.248 as=4.495 pd=16.08 ps=32.16
+xmnf2 f2   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=15.5 l=20 nf=2 ad=2.248 as=4.495 pd=16.08 ps=32.16
 
 * cascodes, about 0.2 uA each
 xmnc1 d1   nc  f1   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -237,3 +237,38 @@ Long res_high_po bodies drawn with the generator's snake option extracted
 with lengths that depended on their surroundings in the flat layout, and LVS
 failed (1480.5 against 1500 um). They are drawn as straight fingers in
 series.
+
+## 31 Stage S tracking lower on the drawn core than on its schematic
+
+X of S tracked IN to 0.959 at fast on the schematic and 0.941 on the
+extracted core. The layout drew each 8 um input-pair device as two 4 um
+fingers, and in the kit's models a 4 um finger has about half again the
+output conductance of one 8 um finger at the same current, so the X loop
+lost gain. The schematic now gives the pairs as drawn (nf=2), and a 4 um
+channel raises the loop's gain, which gives 0.960 at fast, 0.978 at tt and
+0.986 at slow_rlow on the extracted core.
+
+## 32 Follower gain at slow_hot
+
+The BP follower read 0.9698 at slow_hot, where the low poly corner pulls R5
+down and the filter loads BP with about 22 uS against 16 uS at tt. The
+follower works near weak inversion, so width alone added only 2 to 4 % of
+gm. The sink now carries 42 uA in 21 units and the follower 42 fingers at
+the same 1 uA density, which gives 0.972 at slow_hot.
+
+## 33 Overload bench without the drawn core
+
+The crossings configuration listed its overload bench's cells without
+stage_s, so the netlist lacked the drawn core and ngspice stopped on an
+unknown subcircuit. The cell list now matches the sign-off benches.
+
+## 34 Untrimmed f0 spread from the replica's offset
+
+The untrimmed f0 spread over 8 samples at tt read 2.02 % (sigma/mean)
+against 2 %. Per sample, Vc accounted for 1.76 % and the stages for
+0.56 %. Scaling each gate's Vc sensitivity by the kit's Pelgrom figures put
+the OTA pair first (1.52 %), then the mirror amplifier pairs, the sense
+sources, the OTA fold sinks and the mirror load (0.7 to 0.9 % each). The
+OTA pair is now 64/8, its fold sinks 15.5/20, the sense sources and tails
+10.6/20 (the longest length the models bin) and the mirror amplifier pairs
+16/16, which gives 1.37 % and 1.36 %.
