@@ -25,7 +25,7 @@ vpfb fs_b f_b dc 0 ac 0
 ipfb 0 fs_b dc 0 ac 0
 
 xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
-+ x_s xs_s x_a xs_a x_b xs_b f_a fs_a f_b fs_b vc vc vdd 0 kimos_open
++ x_s xs_s x_a xs_a x_b xs_b f_a fs_a f_b fs_b vc vc yd yd vdd 0 kimos_open
 
 .control
 set num_threads=1

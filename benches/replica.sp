@@ -1,4 +1,4 @@
-* replica.sp  kimos Vc replica loop phase margin and headroom
+* replica.sp  kimos Vc replica and RB sink loop margins, headroom
 .include $ROOT/spice/vc_loop.spice
 .include $ROOT/spice/kimos.spice
 .include $ROOT/build/ctrl/kimos_ctrl.spice
@@ -11,13 +11,18 @@
 vsrc src 0 dc 0.5
 rsrc src in 1k
 
-* Tian probe
+* Tian probes
 * Vc drives the filter units, the replica gates sense it through VCS
 vpr vcs vc dc 0 ac 0
 ipr 0 vcs dc 0 ac 0
 
+* the mirror amplifier drives YD, the RB sinks and their Miller capacitor
+* sit on YDS
+vps yds yd dc 0 ac 0
+ips 0 yds dc 0 ac 0
+
 xdut in bp lp vcm ibias range trim0 trim1 trim2 trim3 trim4
-+ x_s x_s x_a x_a x_b x_b f_a f_a f_b f_b vc vcs vdd 0 kimos_open
++ x_s x_s x_a x_a x_b x_b f_a f_a f_b f_b vc vcs yd yds vdd 0 kimos_open
 
 .control
 set num_threads=1
@@ -57,6 +62,30 @@ foreach trim 0 31
   let tdc = tdb[0]
   echo "# code $trim, loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"
   echo "pm_deg = $&pm"
+
+  * RB sink loop
+  alter @ipr[acmag] = 0
+  alter @vps[acmag] = 1
+  ac dec 40 1 100meg
+  let tv = -v(yd)/v(yds)
+  set tvplot = $curplot
+  alter @vps[acmag] = 0
+  alter @ips[acmag] = 1
+  ac dec 40 1 100meg
+  let ia = i(vps)
+  let ti = ia/(1 - ia)
+  let tvv = {$tvplot}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tdb=0 fall=LAST
+  meas ac ph find tph at=fc
+  let turns = -floor(-ph/360)
+  let pm = 180 + ph - 360*turns
+  let tdc = tdb[0]
+  alter @ips[acmag] = 0
+  echo "# code $trim, sink loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"
+  echo "sink_pm_deg = $&pm"
 end
 .endc
 .end

@@ -262,10 +262,25 @@ xcomp_r      comp        X           VSS                sky130_fd_pr__res_high_p
 * drive_p hears drive_n only through the 0.5 uA link, and its eight gates
 * put a pole near the X loop's crossover. A Miller pair of its own closes
 * the PMOS half locally and lifts A from 27 to 56 degrees at worst (20 um
-* square; 14 um gave 46). The Miller currents reach X but not Z, so each
-* added picofarad lowers the peak gain and raises the noise over gain.
+* square; 14 um gave 46). Only part of the Miller current reaches Z through
+* the copy below, so each added picofarad lowers the peak gain and raises
+* the noise over gain.
 xcomp_cp     drive_p     comp_p                              sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcomp_rp     comp_p      X           VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
+
+* Miller current copy
+* Y sits at the mirror image of X about VCM, so capacitors from Y into the
+* copy drains give Z and ZC back part of the current that the Miller pairs
+* draw from X. Three quarters of the pairs' area centres the 50 kHz gain at
+* slow and adds about 0.9 pF to the node that drives Y. Full copies put Z
+* within 2 degrees of X at f0 but lifted Q to 2.9 at tt, because the loop's
+* other lags are then left uncorrected. Copies taken from the drive nodes
+* instead carried the nonlinear drive swing into Z (up to 3 dB more THD) and
+* more than doubled the gain change over the trim range.
+xcopy_c      Y           copy_c                              sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcopy_r      copy_c      copy_n_d    VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
+xcopy_cp     Y           copy_c_p                            sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xcopy_rp     copy_c_p    copy_p_d    VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
 
 * -----------------------------------------------------------------------------
 * Inverted copies to Z and ZC

@@ -3,12 +3,13 @@
 * -----------------------------------------------------------------------------
 *
 * kimos_open brings out each loop's break point: XS of every stage, the
-* shunt gate FS of each flipped voltage follower and the replica gate VCS.
+* shunt gate FS of each flipped voltage follower, the replica gate VCS and
+* the RB sink gate YDS of the replica's mirror amplifier.
 * kimos ties them, so benches that break a loop use kimos_open and every
 * other bench uses kimos.
 
 .subckt kimos_open IN BP LP VCM IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ X_S XS_S X_A XS_A X_B XS_B F_A FS_A F_B FS_B VC VCS VDD VSS
++ X_S XS_S X_A XS_A X_B XS_B F_A FS_A F_B FS_B VC VCS YD YDS VDD VSS
 
 * bias and control
 xbias IBIAS IB_S IB_A IB_B IB_LOOP VDD VSS bias
@@ -17,7 +18,7 @@ xctrl TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE
 + RANGE_ON RANGE_OFF VDD VSS kimos_ctrl
 
 * replica loop
-xloop VC VCS VCM IB_LOOP
+xloop VC VCS YD YDS VCM IB_LOOP
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + VDD VSS vc_loop
 
@@ -104,5 +105,5 @@ cw_t31    T31     VSS 0.02p
 
 .subckt kimos IN BP LP VCM IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 xopen IN BP LP VCM IBIAS RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ X_S X_S X_A X_A X_B X_B F_A F_A F_B F_B VC VC VDD VSS kimos_open
++ X_S X_S X_A X_A X_B X_B F_A F_A F_B F_B VC VC YD YD VDD VSS kimos_open
 .ends kimos

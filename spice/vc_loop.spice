@@ -4,9 +4,10 @@
 *
 * Eight mosres units (gates at VCS) and vc_ref carry equal currents into RB,
 * which is held at 2 VCM - V(RA), and the OTA moves VC until both drops agree.
-* VCS is tied to VC at the top level.
+* VCS is tied to VC and YDS to YD at the top level, which leaves each loop a
+* break point for its phase margin.
 
-.subckt vc_loop VC VCS VCM IB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
+.subckt vc_loop VC VCS YD YDS VCM IB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VDD VSS
 
 * ------------------------------------------------------------------------ bias
@@ -32,10 +33,10 @@ xmpa  RA  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3
 xmpr  RR  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
 
 * replica string, eight units
-* 241 kohm at 0.67 uA drops 0.16 V, so the mirror amplifier's offset weighs
-* little against it, and the trim segments stay long enough for their
-* switches. At code 31 the drop grows to 0.23 V, and each end of the string
-* must stay within the unit's Vov of VCM. With 0.34 V there the RA end
+* 241 kohm at 0.52 uA drops 0.126 V (tt, code 15), so the mirror amplifier's
+* offset weighs little against it, and the trim segments stay long enough for
+* their switches. At code 31 the drop grows to 0.19 V, and each end of the
+* string must stay within the unit's Vov of VCM. With 0.34 V there the RA end
 * pinched off and the mirror amplifier fell into a limit cycle.
 xu1   RA   ra1  VCS  VCM  VDD VSS mosres
 xu2   ra1  ra2  VCS  VCM  VDD VSS mosres
@@ -57,39 +58,44 @@ xmpt1 ta  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3
 xmpt2 tb  pb  VDD VDD sky130_fd_pr__pfet_01v8     w=10.6 l=20 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
 
 * pairs, RA and RB against VCM
-* The RA and RB devices share the diode side, so yd balances when
+* The RA and RB devices share the diode side, so YD balances when
 * V(RA) + V(RB) = 2 VCM. Each pair has its own n-well tied to its tail,
 * because the tails sit half a replica drop apart and a body effect would
 * make the two weak-inversion pairs unequal.
 * Their offset moves the replica's common mode off VCM, and every 1 mV of
 * it moves f0 by about 0.3 %, so each is 256 um2.
 xmd1a xd  RA  ta  ta  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmd1b yd  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmd1b YD  VCM ta  ta  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmd2a xd  RB  tb  tb  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmd2b yd  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmd2b YD  VCM tb  tb  sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * load mirror
 * lvt keeps xd low, so the pairs stay saturated at fast, 85 C, where their
 * Vsg is only about 0.3 V. A longer load would match better, but its gate
 * lowers the xd pole, and at 5/20 the sink loop lost about 10 degrees at tt.
 xmnl1 xd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmnl2 yd  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmnl2 YD  xd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * RB sink, two sense currents at the load density
 * The NMOS mirror is built of 2 um fingers and the PMOS mirror of 2 um
 * fingers, because the narrow-width Vt shift breaks ratios of unequal widths.
-* yd then equals V(xd) in balance.
-xmns_a RB yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmns_b RB yd  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* YD then equals V(xd) in balance. Each sink has a quarter of the load's gate
+* area, because its gate with the series poly below sets the sink loop's
+* second pole. Their offset only moves YD and leaves Vc alone.
+xmns_a RB YDS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmns_b RB YDS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation, 5 pF and about 0.7 Mohm
+* Miller compensation, 7.4 pF and about 0.35 Mohm
 * RB carries about 6 pF of closed trim switches at code 0, so the sink pole
 * is low. The series poly turns the right-half-plane zero of the sink into a
-* left-half-plane zero near that pole. With 100 kohm the sink loop peaked
-* near 200 kHz and lifted the replica loop past unity at fast, code 31.
-xcm1  yd   mz   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcm2  yd   mz   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xrz   mz   RB   VSS  sky130_fd_pr__res_high_po w=0.35 l=700
+* left-half-plane zero near 60 kHz. Above that zero the poly rather than the
+* capacitor sets the sink loop's crossover (150 to 310 kHz). At 0.7 Mohm the
+* crossover reached 460 kHz with 14 degrees left (slow, code 0), and with
+* smaller pairs VC rang at 0.5 MHz. Well below 0.3 Mohm the crossover moves
+* down onto the replica loop's own resonance near 90 kHz at code 31.
+xcm1  YDS  mz   sky130_fd_pr__cap_mim_m3_1 w=42.9 l=42.9
+xcm2  YDS  mz   sky130_fd_pr__cap_mim_m3_1 w=42.9 l=42.9
+xrz   mz   RB   VSS  sky130_fd_pr__res_high_po w=0.35 l=350
 
 * ------------------------------------------------------- OTA and Vc decoupling
 

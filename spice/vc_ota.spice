@@ -36,8 +36,8 @@ xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=8  nf=4 ad=9.28  as=
 
 * ------------------------------------------------------------- folded branches
 
-* sinks, about 1.7 uA each
-* The output branch keeps about 0.2 uA, well below the input device current,
+* sinks, about 2.13 uA each
+* The output branch keeps about 0.67 uA, under half the input device current,
 * which raises the gain and keeps the load in weak inversion.
 * At a fixed current their mismatch falls only with L, so they take the
 * longest length the models bin (20 um). W/L is 0.78 rather than 0.8,
@@ -45,7 +45,7 @@ xmpi2 f2   INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=8  nf=4 ad=9.28  as=
 xmnf1 f1   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=15.5 l=20 nf=2 ad=2.248 as=4.495 pd=16.08 ps=32.16
 xmnf2 f2   IB  VSS  VSS sky130_fd_pr__nfet_01v8     w=15.5 l=20 nf=2 ad=2.248 as=4.495 pd=16.08 ps=32.16
 
-* cascodes, about 0.2 uA each
+* cascodes, about 0.67 uA each
 xmnc1 d1   nc  f1   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmnc2 OUT  nc  f2   VSS sky130_fd_pr__nfet_01v8     w=2   l=1  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 

@@ -272,3 +272,29 @@ sources, the OTA fold sinks and the mirror load (0.7 to 0.9 % each). The
 OTA pair is now 64/8, its fold sinks 15.5/20, the sense sources and tails
 10.6/20 (the longest length the models bin) and the mirror amplifier pairs
 16/16, which gives 1.37 % and 1.36 %.
+
+## 35 Low 50 kHz gain at slow from the Miller current of icfoa_n
+
+The Miller pairs of icfoa_n draw their current from X, and the Z and ZC
+copies carried only the output pair's current, so the 50 kHz gain at slow
+sat at -1.12 dB and its three-sigma figure over 8 samples at -1.88 dB
+against -1.5 dB. A full copy of the Miller current into Z lifted Q to 2.9
+at tt, because its phase lead had been offsetting lags elsewhere in the
+loop, and copies taken from the drive nodes cost up to 3 dB of THD.
+Capacitors from Y into the copy drains, three quarters of the Miller area,
+now give Z part of that current back, which centres the 50 kHz gain
+(-0.50 dB at slow, three sigma -1.27 dB). The larger BP swing costs about
+1 dB of THD at tt.
+
+## 36 Ripple on Vc from the replica's sink loop
+
+Vc carried a ripple of about 4 mV peak to peak with a 1.9 us period at slow
+and code 31, which made the startup bench's drift test pass or fail on its
+phase. The mirror amplifier's loop through the RB sinks had 5 to 41 degrees
+of margin, because above the 46 kHz zero of the 5 pF and 0.7 Mohm Miller
+network the poly set the loop gain and placed the crossover near 460 kHz.
+Shortening the poly alone pulled the crossover onto a resonance of the
+replica loop near 100 kHz at code 31. The RB sinks are now a quarter of
+their gate area at the same density, with 7.4 pF and 0.35 Mohm, which gives
+61 degrees or more at every corner at codes 0 and 31, and the replica bench
+prints this margin against a row of its own.

@@ -32,6 +32,7 @@ existed), and the figures are the 50 kHz and 12.5 kHz ranges.
 | 6 | impedance level lowered, first-cut stages, units W/L 6/20 | -42.1, -47.1 | | -37.2, -42.1 | | |
 | 7 | units W/L 3.3/10, stage S recut (37.5 kohm degeneration, 2 uA tails, bootstrapped buffer), first-cut A and B | -44.6, -46.5 | -41.8, -43.7 | -43.0, -45.0 | -44.3, -45.7 | -44.6, -45.9 |
 | 8 | stages A and B recut for noise with long input pairs, a cascoded load mirror and a PMOS-side Miller pair | -46.4, -44.1 | -50.2, -49.7 | -48.7, -48.2 | -46.8, -45.1 | -41.5, -40.4 |
+| 9 | stage S input pairs at l=4 as drawn (more X-loop gain), 42 uA BP follower; icfoa_n gives Z part of its Miller current back | -46.3, -45.0 | -50.2, -51.5 | -48.8, -49.2 | -46.8, -46.0 | -43.4, -43.1 |
 
 Attempt 6 comes from the whole run made right after the impedance change
 (tt from the thd bench alone). A transient of the X terminals showed the
@@ -46,3 +47,15 @@ rows stay in signoff/pending with the figures of the full run in the README.
 The fast corner is now the worst, and the next step is more X-loop gain at
 f0 in stage B, whose tracking error still carries the largest second
 harmonic.
+
+Attempt 9 was judged with the thd bench on the five corners (`signoff sim
+signoff/kimos.toml thd --samples 0`, stage S extracted) after the changes of
+failure log items 31, 32 and 35. Stage S's longer input pairs alone took
+fast to -44.3 and -43.4 dB and tt to -47.4 and -45.2 dB. Centring the 50 kHz
+gain in icfoa_n raised the BP swing by about 0.6 dB and gave back about
+1 dB at tt and fast. Over the 8 mismatch samples at tt the THD spreads with
+a sigma of 4 to 5 dB (worst sample -42.6 and -41.0 dB before the icfoa_n
+change), so the offsets of the X stages set the worst case as much as the
+nominal loop gain. After three recorded attempts at this level (7 to 9) the
+rows stay in signoff/pending with the figures of the full run.
+
