@@ -86,11 +86,6 @@ def test_f0_against_ac_bench(ac_bench_parts):
         assert figures["f0"] == pytest.approx(f0, rel=0.03), band
 
 
-# Listed miss: icfoa_n's Miller pair on its PMOS half feeds X but not Z or
-# ZC, which lowers Q in the 50 kHz range by about 7 % (1.85 against 1.98
-# from the equations). The equations carry no term for it yet.
-@pytest.mark.xfail(reason="Miller current of icfoa_n not conveyed to Z lowers Q; not in the KHN equations",
-                   strict=False)
 def test_q_against_ac_bench(ac_bench_parts):
     for band, parts in ac_bench_parts.items():
         figures, _, q = predicted(parts)
