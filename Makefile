@@ -30,6 +30,11 @@ build/ctrl/kimos_ctrl.json: rtl/kimos_ctrl.sv flow/ctrl_synth.tcl
 $(CTRL): build/ctrl/kimos_ctrl.json tools/cells_to_spice.py
 	$(PYTHON) tools/cells_to_spice.py $< --kit-spice $(KIT_SPICE) --out $@
 
+# kimos_ctrl placed and routed on sky130hd
+.PHONY: flow
+flow:
+	$(PYTHON) tools/ctrl_flow.py
+
 # ------------------------------------------------------------------ simulation
 
 # signoff sim exits non-zero when a run fails or leaves a figure unmeasured

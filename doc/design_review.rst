@@ -118,11 +118,13 @@ now covers it.
        resistance and the replica loop gain highest.
      - stability, THD
      - ff at -40 C with passives high and low is added to the crossings run
-       by hand for thd and replica (`make crossings`). Both hold: THD -50.3
-       and -56.9 dB at fast_cold, -53.2 and -59.0 dB at fast_cold_rhigh
-       (50 kHz and 12.5 kHz ranges), replica margin 86.8 and 54.3 degrees.
-     - `signoff sim crossings/kimos_crossings.toml thd` and `replica` with
-       `--corner fast_cold` and `--corner fast_cold_rhigh`, 2026-12-25
+       by hand for thd and replica (`make crossings`). On the first cut both
+       held (THD -50.3 and -56.9 dB at fast_cold). On commit 9db77d1 THD
+       reads -47.2 and -47.9 dB at fast_cold and -44.8 and -44.8 dB at
+       fast_cold_rhigh (50 kHz and 12.5 kHz ranges), and the replica margin
+       86.9 and 87.4 degrees.
+     - `make crossings` on commit 9db77d1, 2026-12-25 (Corner and mismatch
+       record, section 3)
 
 2 Review of the revision after the first cut
 ============================================
@@ -156,8 +158,8 @@ review, with the row, test or run that covers it.
      - The wider ladder asks 13 % less resistance at code 0, which pushes Vc
        past VDD - 0.2 V at slow_hot.
      - misses vc_headroom
-     - mosres sized from slow_hot at code 0 (W/L = 6/20, a typical Vov near
-       0.2 V).
+     - mosres sized from slow_hot at code 0 (W/L = 0.33, a typical Vov near
+       0.2 V), drawn at 3.3/10 rather than 6/20 for less X-node capacitance.
      - vc_headroom at codes 0 and 31, thd rows at slow_rlow and
        thd_50k_worst_mismatch, thd_12k5_worst_mismatch
    * - 12

@@ -23,71 +23,74 @@ Each unit is 32 kohm at the nominal code, so R1 = R5 = 128 kohm and R4 = 32 kohm
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/kimos.toml` at commit 512e51b on 2026-12-25, with the drawn core simulated from its extraction and every other block from its schematic. The run took 39 minutes on 8 cores, shared with other simulations, and ended SIGNOFF FAIL only because the planted fault's measurement broke (mended after the run, with the search sweep widened) and the pending list still named the noise rows. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The table was typed out from that run's figures by tools/results_table.py.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 9db77d1 on 2026-12-25, whose `signoff run signoff/kimos.toml` simulated the drawn core from its extraction and every other block from its schematic. The whole of .ci/run took 22 minutes on 8 cores, which it shared with the recorded corner runs at a lower priority, and 144 CPU-minutes, so a 2-core machine needs about 72 minutes. It ended SIGNOFF OPEN, with every failed item on the pending list. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The table was typed out from that run's figures by tools/results_table.py.
 
 | Row | Limit | Unit | tt | Worst of the run | Where |
 |---|---|---|---|---|---|
-| Centre frequency, 12.5 kHz range, after trim | at least 11500, at most 13500 | Hz | 12550 | 12023 | slow_hot |
-| Centre frequency, 50 kHz range, after trim | at least 46000, at most 54000 | Hz | 49847 | 47754 | slow_hot |
-| Centre frequency, 12.5 kHz range, after trim, within 4 % | at least 12000, at most 13000 | Hz | 12550 | 12023 | slow_hot |
-| Centre frequency, 50 kHz range, after trim, within 4 % | at least 48000, at most 52000 | Hz | 49847 | 47754 | slow_hot |
-| Centre frequency, 12.5 kHz range, mid-scale trim code | no limit | Hz | 12550 | 10442 to 17561 | all |
-| Centre frequency, 50 kHz range, mid-scale trim code | no limit | Hz | 49847 | 41404 to 69827 | all |
-| Quality factor, 12.5 kHz range | at least 1.7, at most 2.3 |  | 1.946 | 1.919 | slow |
-| Quality factor, 50 kHz range | at least 1.7, at most 2.3 |  | 1.85 | 1.781 | slow |
-| Band-pass gain at f0, 12.5 kHz range | at least -1.5, at most 1.5 | dB | -0.3218 | -0.4416 | slow_rlow |
-| Band-pass gain at f0, 50 kHz range | at least -1.5, at most 1.5 | dB | -0.7984 | -1.122 | slow |
-| Quality factor, 12.5 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.909 to 1.979 | 1.909 | tt sample 3 |
-| Quality factor, 50 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.798 to 1.879 | 1.798 | tt sample 3 |
-| Band-pass gain at f0, 12.5 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.5429 to 0.02463 | -0.5429 | tt sample 5 |
-| Band-pass gain at f0, 50 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -1.053 to -0.4895 | -1.053 | tt sample 5 |
-| THD, 100 mVpp at f0, 12.5 kHz range | at most -45 | dB | -44.09 | -40.43 | fast |
-| THD, 100 mVpp at f0, 50 kHz range | at most -45 | dB | -46.44 | -41.47 | fast |
-| THD, 100 mVpp at f0, 12.5 kHz range, stretch | at most -55 | dB | -44.09 | -40.43 | fast |
-| THD, 100 mVpp at f0, 50 kHz range, stretch | at most -55 | dB | -46.44 | -41.47 | fast |
-| THD, 100 mVpp at f0, 12.5 kHz range, mismatch | at most -45 | dB | -46.62 to -40.87 | -40.87 | tt sample 4 |
-| THD, 100 mVpp at f0, 50 kHz range, mismatch | at most -45 | dB | -48.81 to -42.41 | -42.41 | tt sample 4 |
+| Centre frequency, 12.5 kHz range, after trim | at least 11500, at most 13500 | Hz | 12604 | 12075 | slow_hot |
+| Centre frequency, 50 kHz range, after trim | at least 46000, at most 54000 | Hz | 50279 | 48173 | slow_hot |
+| Centre frequency, 12.5 kHz range, after trim, within 4 % | at least 12000, at most 13000 | Hz | 12604 | 12075 | slow_hot |
+| Centre frequency, 50 kHz range, after trim, within 4 % | at least 48000, at most 52000 | Hz | 50279 | 48173 | slow_hot |
+| Centre frequency, 12.5 kHz range, mid-scale trim code | no limit | Hz | 12604 | 10488 to 17642 | all |
+| Centre frequency, 50 kHz range, mid-scale trim code | no limit | Hz | 50279 | 41770 to 70462 | all |
+| Quality factor, 12.5 kHz range | at least 1.7, at most 2.3 |  | 1.976 | 1.951 | slow |
+| Quality factor, 50 kHz range | at least 1.7, at most 2.3 |  | 1.981 | 2.143 | slow_hot |
+| Band-pass gain at f0, 12.5 kHz range | at least -1.5, at most 1.5 | dB | -0.1623 | -0.2853 | slow_rlow |
+| Band-pass gain at f0, 50 kHz range | at least -1.5, at most 1.5 | dB | -0.1394 | 0.6048 | slow_hot |
+| Quality factor, 12.5 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.958 to 2.007 | 1.958 | tt sample 6 |
+| Quality factor, 50 kHz range, mismatch | at least 1.7, at most 2.3 |  | 1.939 to 2.023 | 1.939 | tt sample 6 |
+| Band-pass gain at f0, 12.5 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.5374 to 0.1004 | -0.5374 | tt sample 6 |
+| Band-pass gain at f0, 50 kHz range, mismatch | at least -1.5, at most 1.5 | dB | -0.6245 to 0.08345 | -0.6245 | tt sample 6 |
+| THD, 100 mVpp at f0, 12.5 kHz range | at most -45 | dB | -44.99 | -43.12 | fast |
+| THD, 100 mVpp at f0, 50 kHz range | at most -45 | dB | -46.32 | -43.4 | fast |
+| THD, 100 mVpp at f0, 12.5 kHz range, stretch | at most -55 | dB | -44.99 | -43.12 | fast |
+| THD, 100 mVpp at f0, 50 kHz range, stretch | at most -55 | dB | -46.32 | -43.4 | fast |
+| THD, 100 mVpp at f0, 12.5 kHz range, mismatch | at most -45 | dB | -59.36 to -38.64 | -38.64 | tt sample 2 |
+| THD, 100 mVpp at f0, 50 kHz range, mismatch | at most -45 | dB | -54.16 to -39.02 | -39.02 | tt sample 2 |
 | Output noise f0/2 to 2f0 over gain at f0, 12.5 kHz range | at most 50 | uV | 20.37 | 20.37 | tt |
-| Output noise f0/2 to 2f0 over gain at f0, 50 kHz range | at most 50 | uV | 37.36 | 37.36 | tt |
-| Supply current, both ranges | at most 200 | uA | 114.5 | 114.5 | tt |
-| Phase margin, summing stage in its resistor feedback | at least 45 | deg | 67.8 | 51.53 | slow_rlow |
-| Phase margin, integrator in its resistor feedback | at least 45 | deg | 60.94 | 55.68 | slow_hot |
-| Phase margin, feedback stage in its resistor feedback | at least 45 | deg | 102.4 | 92.75 | fast |
-| Phase margin, Vc replica loop, trim codes 0 and 31 | at least 45 | deg | 87.93 | 86.6 | slow_hot |
-| VDD minus Vc, trim codes 0 and 31 | at least 0.2 | V | 0.5927 | 0.2808 | slow_hot |
-| Supply ramp to Vc within 1 %, from Vc at 0 and at VDD | at most 500 | us | 143.2 | 193 | slow_hot |
-| Rejection of the other carrier, mid-scale trim | at least 15 | dB | 17 | 17 | tt |
-| Gain at the selected carrier, mid-scale trim | at least -2, at most 1.5 | dB | -0.786 | -0.786 | tt |
-| Rejection of the other carrier, after trim | at least 15 | dB | 17 | 16.52 | slow_hot |
-| Gain at the selected carrier, after trim | at least -2, at most 1.5 | dB | -0.783 | -1.001 | slow_rlow |
+| Output noise f0/2 to 2f0 over gain at f0, 50 kHz range | at most 50 | uV | 36.8 | 36.8 | tt |
+| Supply current, both ranges | at most 200 | uA | 118.3 | 118.3 | tt |
+| Phase margin, summing stage in its resistor feedback | at least 45 | deg | 70.22 | 55.27 | slow_rlow |
+| Phase margin, integrator in its resistor feedback | at least 45 | deg | 61.55 | 56.49 | slow_hot |
+| Phase margin, feedback stage in its resistor feedback | at least 45 | deg | 102.5 | 91.61 | fast |
+| Phase margin, Vc replica loop, trim codes 0 and 31 | at least 45 | deg | 86.93 | 84.21 | fast |
+| VDD minus Vc, trim codes 0 and 31 | at least 0.2 | V | 0.5926 | 0.2804 | slow_hot |
+| Supply ramp to Vc within 1 %, from Vc at 0 and at VDD | at most 500 | us | 136.3 | 175.7 | slow_hot |
+| Rejection of the other carrier, mid-scale trim | at least 15 | dB | 17.32 | 17.32 | tt |
+| Gain at the selected carrier, mid-scale trim | at least -2, at most 1.5 | dB | -0.151 | -0.151 | tt |
+| Rejection of the other carrier, after trim | at least 15 | dB | 17.33 | 17.06 | slow_rlow |
+| Gain at the selected carrier, after trim | at least -2, at most 1.5 | dB | -0.149 | -0.436 | slow_rlow |
 | Model centre frequency against the transistors | at least -3, at most 3 | % | not built | | |
 | Control logic self-checking bench, failed checks | at most 0 |  | not built | | |
 | Control logic outputs unknown after reset | at most 0 |  | not built | | |
 | Control logic worst setup slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
 | Control logic worst hold slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
 | Control logic routing and DRC violations | at most 0 |  | not built | | |
-| Loaded gain of the BP buffer of S at 50 kHz | at least 0.97 |  | 0.977 | 0.9698 | slow_hot |
+| Loaded gain of the BP buffer of S at 50 kHz | at least 0.97 |  | 0.9787 | 0.9721 | slow_hot |
 | Loaded gain of the LP buffer of A at 50 kHz | at least 0.97 |  | 0.9811 | 0.9742 | slow_hot |
-| Spread of the three centre frequencies, 50 kHz range | at most 1 | % | 0.7629 | 1.062 | slow_rlow |
-| Spread of the three centre frequencies, 12.5 kHz range | at most 1 | % | 0.1849 | 0.2733 | slow_rlow |
-| Centre frequency at code 15, 50 kHz range, mismatch sigma over mean | at most 0.02 |  |  | 0.02022 | tt, sigma/mean of 8 samples |
-| Centre frequency at code 15, 12.5 kHz range, mismatch sigma over mean | at most 0.02 |  |  | 0.02006 | tt, sigma/mean of 8 samples |
-| Centre frequency, 50 kHz range, after trim, mismatch at the trim range's ends | at least 46000, at most 54000 | Hz |  | 51664 | slow sample 4 |
-| Centre frequency, 12.5 kHz range, after trim, mismatch at the trim range's ends | at least 11500, at most 13500 | Hz |  | 13024 | slow sample 4 |
-| Quality factor, 50 kHz range, three sigmas of mismatch at slow | at least 1.7, at most 2.3 |  |  | 1.711 | slow, 3sigma of 8 samples |
-| Quality factor, 12.5 kHz range, three sigmas of mismatch at slow | at least 1.7, at most 2.3 |  |  | 1.849 | slow, 3sigma of 8 samples |
-| Band-pass gain at f0, 50 kHz range, three sigmas of mismatch at slow | at least -1.5, at most 1.5 | dB |  | -1.875 | slow, 3sigma of 8 samples |
-| Band-pass gain at f0, 12.5 kHz range, three sigmas of mismatch at slow | at least -1.5, at most 1.5 | dB |  | -1.154 | slow, 3sigma of 8 samples |
-| THD, 100 mVpp at f0, 50 kHz range, mismatch at the worst corner | at most -45 | dB |  | -41.98 | slow_rlow sample 4 |
-| THD, 100 mVpp at f0, 12.5 kHz range, mismatch at the worst corner | at most -45 | dB |  | -41.62 | slow_rlow sample 4 |
-| BP from VCM after a range change under 100 mVpp at the new f0 | at most 0.15 | V | 0.0489 | 0.0497 | slow_hot |
-| Settling to 1 % after a range change, in periods of the new carrier | at most 5 |  | 2.465 | 3.001 | slow_hot |
+| Phase margin, sink loop of the replica's mirror amplifier, trim codes 0 and 31 | at least 45 | deg | 65.56 | 61.38 | slow |
+| Spread of the three centre frequencies, 50 kHz range | at most 1 | % | 0.5804 | 0.9146 | slow_rlow |
+| Spread of the three centre frequencies, 12.5 kHz range | at most 1 | % | 0.1507 | 0.2494 | slow_rlow |
+| Centre frequency at code 15, 50 kHz range, mismatch sigma over mean | at most 0.02 |  |  | 0.01187 | tt, sigma/mean of 8 samples |
+| Centre frequency at code 15, 12.5 kHz range, mismatch sigma over mean | at most 0.02 |  |  | 0.01201 | tt, sigma/mean of 8 samples |
+| Centre frequency, 50 kHz range, after trim, mismatch at the trim range's ends | at least 46000, at most 54000 | Hz |  | 51811 | slow sample 2 |
+| Centre frequency, 12.5 kHz range, after trim, mismatch at the trim range's ends | at least 11500, at most 13500 | Hz |  | 12994 | slow sample 2 |
+| Quality factor, 50 kHz range, three sigmas of mismatch at slow | at least 1.7, at most 2.3 |  |  | 1.829 | slow, 3sigma of 8 samples |
+| Quality factor, 12.5 kHz range, three sigmas of mismatch at slow | at least 1.7, at most 2.3 |  |  | 1.909 | slow, 3sigma of 8 samples |
+| Band-pass gain at f0, 50 kHz range, three sigmas of mismatch at slow | at least -1.5, at most 1.5 | dB |  | -1.308 | slow, 3sigma of 8 samples |
+| Band-pass gain at f0, 12.5 kHz range, three sigmas of mismatch at slow | at least -1.5, at most 1.5 | dB |  | -1.009 | slow, 3sigma of 8 samples |
+| THD, 100 mVpp at f0, 50 kHz range, mismatch at the worst corner | at most -45 | dB |  | -42.8 | slow_rlow sample 4 |
+| THD, 100 mVpp at f0, 12.5 kHz range, mismatch at the worst corner | at most -45 | dB |  | -43.43 | slow_rlow sample 4 |
+| BP from VCM after a range change under 100 mVpp at the new f0 | at most 0.15 | V | 0.0497 | 0.0535 | slow_hot |
+| Settling to 1 % after a range change, in periods of the new carrier | at most 5 |  | 2.817 | 3.139 | slow_hot |
 
-Output noise now meets its limit and the design's 40 uV goal in both ranges (37.4 and 20.4 uV), after the impedance level was lowered by 2.5 and every stage was redesigned for low current noise (Output noise attempts). The supply current is 114.5 uA against the plan's 145 uA.
+Output noise meets its limit and the design's 40 uV goal in both ranges (36.8 and 20.4 uV), after the impedance level was lowered by 2.5 and every stage was redesigned for low current noise (Output noise attempts). The supply current is 118.3 uA against the plan's 145 uA. Q stays within 1.95 to 2.14 and the gain within -0.29 to +0.60 dB over the five corners, and the mismatch rows of f0, Q and gain hold with margin.
 
-THD misses -45 dB at fast (-41.5 and -40.4 dB), at tt in the 12.5 kHz range (-44.1 dB) and on the worst mismatch samples. At the 32 kohm level the X loops keep a gain of only 15 to 50 at f0, so X of B misses the mirror of LP by several percent with a large second harmonic (distortion attempts 6 to 8). The BP buffer of S reads 0.9698 at slow_hot against its own row of 0.97, the spread of the three centre frequencies reaches 1.06 % at the untrimmed 73 kHz of slow_rlow, the untrimmed f0 spreads by 2.02 % (one sigma) against 2 %, and the 50 kHz gain reaches -1.88 dB at three sigmas at slow. Each of these is listed in signoff/pending with its figure. The stretch rows (f0 within 4 % after trim, THD under -55 dB) are missed: after trim f0 reads 47754 Hz at slow_hot.
+THD misses -45 dB at fast (-43.4 and -43.1 dB), at tt in the 12.5 kHz range by 0.01 dB, and on the worst mismatch samples (-39.0 and -38.6 dB at tt, -42.8 and -43.4 dB at slow_rlow). At the 32 kohm level the X loops keep a gain of only 20 to 50 at f0, and the THD of the samples spreads with a sigma of 4 to 5 dB, so the X stages' offsets set the worst case (distortion attempts 7 to 9). These rows stand in signoff/pending with their figures. The stretch rows (f0 within 4 % after trim, THD under -55 dB) are missed: after trim f0 reads 48173 Hz at slow_hot.
 
-The drawn core has its own configuration, signoff/stage_s.toml. DRC (KLayout and Magic), LVS, extraction and its planted layout fault pass; its own row, the X tracking of the core alone at 50 kHz, reads 0.941 at fast on the extracted netlist against 0.95 and stands in the pending list.
+Two planted faults guard the Q rows, and the fault runs of the same sign-off run read as follows. r4_two_units (R4 drawn as two units) lowers Q in the 50 kHz range to 1.36 to 1.42 over the corners and is caught. zc_to_c1 (the damping output of stage A wired to Z of S) makes the loop bistable: at tt, fast and slow_hot the operating point latches BP to VSS, so the ac bench finds no pass band and gives no Q, and the fault is listed in signoff/pending as a miss; at slow and slow_rlow it reads Q = -2.03 and -2.01.
+
+The drawn core has its own configuration, signoff/stage_s.toml, which signs off: DRC (KLayout and Magic), LVS, extraction, its planted layout fault and its own row, the X tracking of the core alone at 50 kHz (0.960 at fast on the extracted netlist against 0.95), pass.
 
 ## 3 Use
 
@@ -98,7 +101,7 @@ make typ     # whole filter at tt in both ranges: f0, Q, gain and supply current
 make test    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`make layout` draws the core (stage S with its R1 string) with Magic from the kit's device generators into build/layout, and `make extract` extracts it and runs its own bench and the whole filter's trim, thd and noise benches on the extracted netlist. Every whole-filter bench simulates the drawn core from its extraction, because signoff/kimos.toml gives stage_s its layout. `make corners` repeats the ac and supply benches over the five corners with the 8-seed mismatch run and adds the 150 mVpp overload run, and `make crossings` runs the replica, thd and loop benches at the corner crossings and the trim bench with 8 mismatch samples at fast_cold_rhigh and slow_hot_rhigh. Both fail when a simulation fails or a figure is missing, and both are kept out of CI because of their run time.
+`make flow` places and routes kimos_ctrl with the stock OpenROAD flow on sky130hd (flow/config.mk), timed at the slow and fast Liberty corners against a 200 ns virtual clock with a 5 % derate, and the flow bench prints its worst setup and hold slack and its routing and DRC violations. `make layout` draws the core (stage S with its R1 string) with Magic from the kit's device generators into build/layout, and `make extract` extracts it and runs its own bench and the whole filter's trim, thd and noise benches on the extracted netlist. Every whole-filter bench simulates the drawn core from its extraction, because signoff/kimos.toml gives stage_s its layout. `make corners` repeats the ac and supply benches over the five corners with the 8-seed mismatch run and adds the 150 mVpp overload run, and `make crossings` runs the replica, thd and loop benches at the corner crossings and the trim bench with 8 mismatch samples at fast_cold_rhigh and slow_hot_rhigh. Both exit non-zero when a simulation fails, a figure is missing or a row is missed, and both are kept out of CI because of their run time.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys, Magic, KLayout and the SKY130 PDK under PDK_ROOT. Only a SIGNOFF PASS verdict is signed off. Every row that is not met yet, and every part that is not built yet, is listed in signoff/pending.
 
@@ -125,9 +128,9 @@ The files are laid out as follows.
 |---|---|
 | spice/ | one SPICE subcircuit per block, the drawn core stage_s and the top level kimos.spice |
 | rtl/ | kimos_ctrl, combinational SystemVerilog |
-| flow/ | Yosys synthesis of kimos_ctrl, and the layout script of the drawn core with its plot |
+| flow/ | Yosys synthesis of kimos_ctrl, its OpenROAD flow settings and constraints, and the layout script of the drawn core with its plot |
 | benches/ | ngspice decks of the sign-off benches, and the templates that the trimmed benches fill |
-| tools/ | trim search and trimmed benches, FFT and THD, range settling, noise split, KHN equations, netlist writers, results table |
+| tools/ | trim search and trimmed benches, FFT and THD, range settling, noise split, KHN equations, netlist writers, results table, the flow bench |
 | tests/ | pytest tests, with the generator of their self-made cases in tests/cases (the cases are written for each run, not committed) and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the filter and of the drawn core, the copied limits and the pending list |
 | crossings/ | the configuration of the hand-run corner crossings and the overload run |
