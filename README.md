@@ -23,7 +23,7 @@ Each unit is 32 kohm at the nominal code, so R1 = R5 = 128 kohm and R4 = 32 kohm
 
 ## 2 Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 9db77d1 on 2026-12-25, whose `signoff run signoff/kimos.toml` simulated the drawn core from its extraction and every other block from its schematic. The whole of .ci/run took 22 minutes on 8 cores, which it shared with the recorded corner runs at a lower priority, and 144 CPU-minutes, so a 2-core machine needs about 72 minutes. It ended SIGNOFF OPEN, with every failed item on the pending list. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The table was typed out from that run's figures by tools/results_table.py.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 1496f02 on 2026-12-25, whose `signoff run signoff/kimos.toml` simulated the drawn core from its extraction and every other block from its schematic. The whole of .ci/run took 22 minutes on 8 cores and 149 CPU-minutes, so a 2-core machine needs about 75 minutes. It ended SIGNOFF OPEN, with every failed item on the pending list. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The control logic's rows come from the flow bench, which times the slow and fast Liberty corners in one run and is judged under tt. The table was typed out from that run's figures by tools/results_table.py.
 
 | Row | Limit | Unit | tt | Worst of the run | Where |
 |---|---|---|---|---|---|
@@ -63,9 +63,9 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | Model centre frequency against the transistors | at least -3, at most 3 | % | not built | | |
 | Control logic self-checking bench, failed checks | at most 0 |  | not built | | |
 | Control logic outputs unknown after reset | at most 0 |  | not built | | |
-| Control logic worst setup slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
-| Control logic worst hold slack, slow and fast, 5 % derate | at least 0 | ns | not built | | |
-| Control logic routing and DRC violations | at most 0 |  | not built | | |
+| Control logic worst setup slack, slow and fast, 5 % derate | at least 0 | ns | 116.5 | 116.5 | tt |
+| Control logic worst hold slack, slow and fast, 5 % derate | at least 0 | ns | 0.45 | 0.45 | tt |
+| Control logic routing and DRC violations | at most 0 |  | 0 | 0 | tt |
 | Loaded gain of the BP buffer of S at 50 kHz | at least 0.97 |  | 0.9787 | 0.9721 | slow_hot |
 | Loaded gain of the LP buffer of A at 50 kHz | at least 0.97 |  | 0.9811 | 0.9742 | slow_hot |
 | Phase margin, sink loop of the replica's mirror amplifier, trim codes 0 and 31 | at least 45 | deg | 65.56 | 61.38 | slow |

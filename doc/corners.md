@@ -3,8 +3,10 @@
 ## 1 Five corners of the sign-off run
 
 The figures of the five sign-off corners and of the mismatch samples come
-from the sign-off run of `bash .ci/run` on a clean clone of commit 9db77d1
-(2026-12-25), whose table is section 2 of the README. Q ranges from 1.90
+from the sign-off run of `bash .ci/run` on a clean clone of commit 1496f02
+(2026-12-25), whose table is section 2 of the README. Its circuit is that of
+commit 9db77d1, on which the runs of section 3 were made, and its figures
+are the same. Q ranges from 1.90
 (slow) to 2.14 (slow_hot) and the gain from -0.48 to +0.60 dB in the 50 kHz
 range. THD is worst at fast (-43.4 and -43.1 dB), the buffer gains and Vc
 headroom (0.28 V) at slow_hot, and the X-loop margin of S at slow_rlow
