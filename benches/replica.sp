@@ -37,55 +37,48 @@ optran 0 0 0 2u 400u 0
 foreach trim 0 31
   alterparam code = $trim
   reset
-  alter @vpr[acmag] = 1
-  alter @ipr[acmag] = 0
   op
   let headroom = vdd - v(vc)
   echo "# code $trim, Vc $&v(vc) V"
   echo "headroom_v = $&headroom"
-  ac dec 40 1 100meg
-  let tv = -v(vc)/v(vcs)
-  set tvplot = $curplot
-  alter @vpr[acmag] = 0
-  alter @ipr[acmag] = 1
-  ac dec 40 1 100meg
-  let ia = i(vpr)
-  let ti = ia/(1 - ia)
-  let tvv = {$tvplot}.tv
-  let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0 fall=LAST
-  meas ac ph find tph at=fc
-  let turns = -floor(-ph/360)
-  let pm = 180 + ph - 360*turns
-  let tdc = tdb[0]
-  echo "# code $trim, loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"
-  echo "pm_deg = $&pm"
 
-  * RB sink loop
-  alter @ipr[acmag] = 0
-  alter @vps[acmag] = 1
-  ac dec 40 1 100meg
-  let tv = -v(yd)/v(yds)
-  set tvplot = $curplot
-  alter @vps[acmag] = 0
-  alter @ips[acmag] = 1
-  ac dec 40 1 100meg
-  let ia = i(vps)
-  let ti = ia/(1 - ia)
-  let tvv = {$tvplot}.tv
-  let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0 fall=LAST
-  meas ac ph find tph at=fc
-  let turns = -floor(-ph/360)
-  let pm = 180 + ph - 360*turns
-  let tdc = tdb[0]
-  alter @ips[acmag] = 0
-  echo "# code $trim, sink loop gain $&tdc dB at 1 Hz, crossover $&fc Hz"
-  echo "sink_pm_deg = $&pm"
+  * replica loop, then the RB sink loop
+  foreach loop 0 1
+    if $loop = 0
+      set probe = r
+      set drive = vc
+      set sense = vcs
+      set figure = pm_deg
+      set name = "replica loop"
+    else
+      set probe = s
+      set drive = yd
+      set sense = yds
+      set figure = sink_pm_deg
+      set name = "sink loop"
+    end
+    alter vp$probe acmag = 1
+    ac dec 40 1 100meg
+    let tv = -v($drive)/v($sense)
+    set tvplot = $curplot
+    alter vp$probe acmag = 0
+    alter ip$probe acmag = 1
+    ac dec 40 1 100meg
+    let ia = i(vp$probe)
+    let ti = ia/(1 - ia)
+    let tvv = {$tvplot}.tv
+    let t = (tvv*ti - 1)/(tvv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac fc when tdb=0 fall=LAST
+    meas ac ph find tph at=fc
+    let turns = -floor(-ph/360)
+    let pm = 180 + ph - 360*turns
+    let tdc = tdb[0]
+    alter ip$probe acmag = 0
+    echo "# code $trim, $name gain $&tdc dB at 1 Hz, crossover $&fc Hz"
+    echo "$figure = $&pm"
+  end
 end
 .endc
 .end

@@ -276,7 +276,9 @@ xcomp_rp     comp_p      X           VSS                sky130_fd_pr__res_high_p
 * within 2 degrees of X at f0 but lifted Q to 2.9 at tt, because the loop's
 * other lags are then left uncorrected. Copies taken from the drive nodes
 * instead carried the nonlinear drive swing into Z (up to 3 dB more THD) and
-* more than doubled the gain change over the trim range.
+* more than doubled the gain change over the trim range. The 300 um poly in
+* series, as in the Miller pairs, keeps A's margin, which fell about 7
+* degrees at tt without it.
 xcopy_c      Y           copy_c                              sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcopy_r      copy_c      copy_n_d    VSS                sky130_fd_pr__res_high_po  w=0.35 l=300
 xcopy_cp     Y           copy_c_p                            sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3

@@ -246,7 +246,7 @@ fingers, and in the kit's models a 4 um finger has about half again the
 output conductance of one 8 um finger at the same current, so the X loop
 lost gain. The schematic now gives the pairs as drawn (nf=2), and a 4 um
 channel raises the loop's gain, which gives 0.960 at fast, 0.978 at tt and
-0.986 at slow_rlow on the extracted core.
+0.986 at slow_rlow on the extracted core (stage_s sign-off run at 1496f02).
 
 ## 32 Follower gain at slow_hot
 
@@ -254,7 +254,8 @@ The BP follower read 0.9698 at slow_hot, where the low poly corner pulls R5
 down and the filter loads BP with about 22 uS against 16 uS at tt. The
 follower works near weak inversion, so width alone added only 2 to 4 % of
 gm. The sink now carries 42 uA in 21 units and the follower 42 fingers at
-the same 1 uA density, which gives 0.972 at slow_hot.
+the same 1 uA density, which gives 0.972 at slow_hot (sign-off run at
+1496f02).
 
 ## 33 Overload bench without the drawn core
 
@@ -271,7 +272,9 @@ the OTA pair first (1.52 %), then the mirror amplifier pairs, the sense
 sources, the OTA fold sinks and the mirror load (0.7 to 0.9 % each). The
 OTA pair is now 64/8, its fold sinks 15.5/20, the sense sources and tails
 10.6/20 (the longest length the models bin) and the mirror amplifier pairs
-16/16, which gives 1.37 % and 1.36 %.
+16/16. The ac bench with 8 samples at tt read 1.37 % and 1.36 % right after
+the change, and the sign-off run at 1496f02, whose later changes draw other
+mismatch samples, reads 1.19 % and 1.20 %.
 
 ## 35 Low 50 kHz gain at slow from the Miller current of icfoa_n
 
@@ -283,7 +286,7 @@ at tt, because its phase lead had been offsetting lags elsewhere in the
 loop, and copies taken from the drive nodes cost up to 3 dB of THD.
 Capacitors from Y into the copy drains, three quarters of the Miller area,
 now give Z part of that current back, which centres the 50 kHz gain
-(-0.50 dB at slow, three sigma -1.27 dB). The larger BP swing costs about
+(-0.48 dB at slow, three sigma -1.31 dB in the sign-off run at 1496f02). The larger BP swing costs about
 1 dB of THD at tt.
 
 ## 36 Ripple on Vc from the replica's sink loop
@@ -296,5 +299,6 @@ network the poly set the loop gain and placed the crossover near 460 kHz.
 Shortening the poly alone pulled the crossover onto a resonance of the
 replica loop near 100 kHz at code 31. The RB sinks are now a quarter of
 their gate area at the same density, with 7.4 pF and 0.35 Mohm, which gives
-61 degrees or more at every corner at codes 0 and 31, and the replica bench
+61 degrees or more at every corner at codes 0 and 31 (sign-off run at
+1496f02), and the replica bench
 prints this margin against a row of its own.

@@ -48,14 +48,15 @@ The fast corner is now the worst, and the next step is more X-loop gain at
 f0 in stage B, whose tracking error still carries the largest second
 harmonic.
 
-Attempt 9 was judged with the thd bench on the five corners (`signoff sim
-signoff/kimos.toml thd --samples 0`, stage S extracted) after the changes of
-failure log items 31, 32 and 35. Stage S's longer input pairs alone took
-fast to -44.3 and -43.4 dB and tt to -47.4 and -45.2 dB. Centring the 50 kHz
-gain in icfoa_n raised the BP swing by about 0.6 dB and gave back about
-1 dB at tt and fast. Over the 8 mismatch samples at tt the THD spreads with
-a sigma of 4 to 5 dB (worst sample -42.6 and -41.0 dB before the icfoa_n
-change), so the offsets of the X stages set the worst case as much as the
-nominal loop gain. After three recorded attempts at this level (7 to 9) the
-rows stay in signoff/pending with the figures of the full run.
+Attempt 9 is the thd bench of the sign-off run at 1496f02 (stage S
+extracted), after the changes of failure log items 31, 32 and 35. With only
+stage S changed, the thd bench in a work copy read -44.3 and -43.4 dB at
+fast and -47.4 and -45.2 dB at tt. Centring the 50 kHz gain in icfoa_n
+raised the BP swing by about 0.6 dB and gave back about 1 dB at tt and fast.
+Over the 8 mismatch samples at tt the THD spreads with a sigma of 4 to
+5 dB. The worst sample read -42.6 and -41.0 dB on commit b26e03e and -39.0
+and -38.6 dB in the sign-off run, so the offsets of the X stages set the
+worst case as much as the nominal loop gain. After three recorded attempts
+at this level (7 to 9) the rows stay in signoff/pending with the figures of
+that run.
 
