@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow slow_rlow slow_hot fast
 CROSSINGS := fast_cold fast_cold_rhigh fast_hot_lowvdd slow_hot_rhigh
 
-.PHONY: all ctrl typ corners crossings test pytest signoff limits clean
+.PHONY: all ctrl typ corners crossings test pytest signoff limits clean model
 
 all: ctrl
 
@@ -34,6 +34,11 @@ $(CTRL): build/ctrl/kimos_ctrl.json tools/cells_to_spice.py
 .PHONY: flow
 flow:
 	$(PYTHON) tools/ctrl_flow.py
+
+# kimos_ctrl's netlist in Icarus around the model, and its reset test
+.PHONY: ctrl-bench
+ctrl-bench:
+	$(SIM) signoff/kimos.toml ctrl
 
 # ------------------------------------------------------------------ simulation
 
@@ -71,6 +76,19 @@ crossings: $(CTRL) layout
 	  done; \
 	  exit $$status; \
 	} 2>&1 | tee build/crossings/crossings.log
+
+# ------------------------------------------------------------------ model
+
+# The model bench fits a card at each corner and compares the model with the
+# transistors; the long records then run on the five cards. Each corner's
+# bench log is kept, because every signoff sim empties its bench folder.
+model: $(CTRL) layout
+	mkdir -p build/model
+	set -e; for corner in $(CORNERS); do \
+	  $(SIM) signoff/kimos.toml model --corner $$corner --samples 0; \
+	  cp build/signoff/kimos.sim.model/spec/model/$$corner/command.log build/model/bench_$$corner.log; \
+	done
+	$(PYTHON) model/model_records.py
 
 # ------------------------------------------------------------------ layout
 

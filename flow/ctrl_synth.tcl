@@ -18,3 +18,6 @@ yosys opt_clean -purge
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
 yosys tee -o [file rootname $out].stat stat -liberty $liberty
 yosys write_json $out
+
+# gate-level Verilog for the Icarus benches
+yosys write_verilog -noattr [file rootname $out].v

@@ -302,3 +302,40 @@ their gate area at the same density, with 7.4 pF and 0.35 Mohm, which gives
 61 degrees or more at every corner at codes 0 and 31 (sign-off run at
 1496f02), and the replica bench
 prints this margin against a row of its own.
+
+## 37 Model Q fixed at 1.96 while the transistors moved
+
+The first cut of the Verilog-A model took its ICFOAs as ideal followers with
+a fitted X resistance, so its Q stayed at 1.95 to 1.98 at every corner and
+code while the transistors read 1.90 at slow and 2.14 at slow_hot, an error
+of up to 8.6 %. The model bench now runs each stage alone in its string and
+fits the X impedance (resistance and inductance), the tracking pole, each Z
+and ZC copy's gain and phase, and a current in each icfoa_n copy that
+follows Y directly. That last term, about 100 nS and 0.8 pF, carried about
+2 % of the Q error by itself. The Q error is now within 1.3 % at every
+corner (doc/model.md, section 2).
+
+## 38 Model's LP output inverted
+
+The first cut of the model gave Z of A and Z of B the opposite sign to the
+circuit. BP was unchanged, because the two signs cancel around the loop, so
+every BP figure agreed and only LP came out inverted. The block bench that
+fits each copy's gain now also reads its sign, and a fit with the wrong sign
+fails.
+
+## 39 d_cosim hung on a 33-bit output port
+
+The control bench first passed kimos_ctrl's 33 outputs to ngspice as one
+Verilog port, and ngspice waited forever, because the Icarus link carries
+at most 32 bits on a port. The wrapper now has two output ports (the
+thermometer lines and the range pair), which ngspice reads as one output
+node list in declared order. The bench also stops on any ngspice warning,
+because a wrong port count only warns.
+
+## 40 $isunknown counted known cell outputs
+
+In Icarus 13, $isunknown read every output of the synthesised netlist as
+unknown even at a known level, so the first reset test reported all 2112
+outputs. The reset test now compares each bit with 0 and 1 instead, and a
+netlist with the range inverter removed reads 64 unknown outputs, as it
+must.
