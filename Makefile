@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt slow slow_rlow slow_hot fast
 CROSSINGS := fast_cold fast_cold_rhigh fast_hot_lowvdd slow_hot_rhigh
 
-.PHONY: all ctrl typ corners crossings test pytest signoff limits clean model
+.PHONY: all ctrl typ corners crossings test pytest signoff limits clean model datasheet
 
 all: ctrl
 
@@ -108,6 +108,19 @@ extract: layout $(CTRL)
 	$(SIM) signoff/kimos.toml trim --corner tt --samples 0
 	$(SIM) signoff/kimos.toml thd --corner tt --samples 0
 	$(SIM) signoff/kimos.toml noise --corner tt --samples 0
+
+# ------------------------------------------------------------------ datasheet
+
+# RUN is the kimos sign-off run to describe and LAYOUT_RUN the stage_s run
+# of the same commit. The plot runs take about 8 minutes on 3 cores.
+RUN        ?= build/signoff/kimos
+LAYOUT_RUN ?= $(patsubst %/,%,$(dir $(patsubst %/,%,$(RUN))))/stage_s
+JOBS       ?= 3
+
+datasheet: $(CTRL)
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --work build/datasheet --plots doc/plots --jobs $(JOBS)
+	$(PYTHON) tools/datasheet.py --run $(RUN) --layout-run $(LAYOUT_RUN) --curves build/datasheet/curves.json \
+	  --records doc/model_records.csv --readme README.md --out doc/datasheet.md
 
 # ------------------------------------------------------------------ tests and sign-off
 

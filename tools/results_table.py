@@ -42,12 +42,35 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
-def table(limits, rows):
+def figures_by_row(rows):
+    """(where, value) pairs of each row that has a value."""
     by_row = {}
     for row in rows:
         if row["value"] == "":
             continue
         by_row.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+    return by_row
+
+
+def row_figures(spec, values):
+    """The tt figure, the worst figure and where it was, as printed."""
+    typical = [item for item in values if item[0] == "tt"]
+    samples = [value for where, value in values if where.startswith("tt sample")]
+    if typical:
+        at_tt = number(worst(spec, typical)[1])
+    elif samples:
+        at_tt = f"{number(min(samples))} to {number(max(samples))}"
+    else:
+        at_tt = ""
+    if "min" in spec or "max" in spec:
+        where, value = worst(spec, values)
+        return at_tt, number(value), where
+    spread = [value for _, value in values]
+    return at_tt, f"{number(min(spread))} to {number(max(spread))}", "all"
+
+
+def table(limits, rows):
+    by_row = figures_by_row(rows)
     lines = ["| Row | Limit | Unit | tt | Worst of the run | Where |",
              "|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
@@ -56,21 +79,8 @@ def table(limits, rows):
         if not values:
             lines.append(f"| {spec['about']} | {limit_text(spec)} | {unit} | not built | | |")
             continue
-        typical = [item for item in values if item[0] == "tt"]
-        samples = [value for where, value in values if where.startswith("tt sample")]
-        if typical:
-            at_tt = number(worst(spec, typical)[1])
-        elif samples:
-            at_tt = f"{number(min(samples))} to {number(max(samples))}"
-        else:
-            at_tt = ""
-        if "min" in spec or "max" in spec:
-            where, value = worst(spec, values)
-            lines.append(f"| {spec['about']} | {limit_text(spec)} | {unit} | {at_tt} | {number(value)} | {where} |")
-        else:
-            spread = [value for _, value in values]
-            lines.append(f"| {spec['about']} | {limit_text(spec)} | {unit} | {at_tt} | "
-                         f"{number(min(spread))} to {number(max(spread))} | all |")
+        at_tt, worst_text, where = row_figures(spec, values)
+        lines.append(f"| {spec['about']} | {limit_text(spec)} | {unit} | {at_tt} | {worst_text} | {where} |")
     return "\n".join(lines)
 
 

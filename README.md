@@ -84,6 +84,8 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | BP from VCM after a range change under 100 mVpp at the new f0 | at most 0.15 | V | 0.0497 | 0.0535 | slow_hot |
 | Settling to 1 % after a range change, in periods of the new carrier | at most 5 |  | 2.817 | 3.139 | slow_hot |
 
+The datasheet (doc/datasheet.md, written by `make datasheet`, which checks that this table is that of its run) adds the trim, noise, distortion, range change, model and layout figures.
+
 Output noise meets its limit and the design's 40 uV goal in both ranges (36.8 and 20.4 uV), after the impedance level was lowered by 2.5 and every stage was redesigned for low current noise (Output noise attempts). The supply current is 118.3 uA against the plan's 145 uA. Q stays within 1.90 to 2.14 and the gain within -0.48 to +0.60 dB over the five corners, and the mismatch rows of f0, Q and gain hold with margin.
 
 THD misses -45 dB at fast (-43.4 and -43.1 dB), at tt in the 12.5 kHz range by 0.01 dB, and on the worst mismatch samples (-39.0 and -38.6 dB at tt, -42.8 and -43.4 dB at slow_rlow). At the 32 kohm level the X loops keep far less gain at f0 than the plan's 100 (15 to 50 when it was last measured, distortion attempt 6), and the THD of the samples spreads with a sigma of 4 to 5 dB, so the X stages' offsets set the worst case (distortion attempts 7 to 9). These rows stand in signoff/pending with their figures. The stretch rows (f0 within 4 % after trim, THD under -55 dB) are missed: after trim f0 reads 48173 Hz at slow_hot.
