@@ -6,7 +6,7 @@
 
 The model in model/kimos.va describes kimos by its equations: each ICFOA as its X tracking, X resistance and inductance, Z current gains and the current that follows Y, each buffer as its loaded gain, each MOS resistor string as its conductance at Vc with its odd-order terms, each bank as its capacitance in each range with the parasitics of its Z node, and the replica loop as Vc against the reference that the thermometer lines leave. The model bench fits it at each corner from block runs on the schematic and writes model/cards/kimos_CORNER.card. Every figure below comes from the model at trim code 15, except the transistor columns of section 2, which come from the schematic.
 
-Runs: model at 25e6f4b-dirty, card model/cards/kimos_<corner>.card.
+Runs: model at 9ec5be3, card model/cards/kimos_<corner>.card.
 
 ## 2 Agreement with the transistors
 
