@@ -105,7 +105,9 @@ make test    # pytest, then signoff run on every configuration, then signoff/pen
 
 `make flow` places and routes kimos_ctrl with the stock OpenROAD flow on sky130hd (flow/config.mk), timed at the slow and fast Liberty corners against a 200 ns virtual clock with a 5 % derate, and the flow bench prints its worst setup and hold slack and its routing and DRC violations. `make layout` draws the core (stage S with its R1 string) with Magic from the kit's device generators into build/layout, and `make extract` extracts it and runs its own bench and the whole filter's trim, thd and noise benches on the extracted netlist. Every whole-filter bench simulates the drawn core from its extraction, because signoff/kimos.toml gives stage_s its layout. `make corners` repeats the ac and supply benches over the five corners with the 8-seed mismatch run and adds the 150 mVpp overload run, and `make crossings` runs the replica, thd and loop benches at the corner crossings and the trim bench with 8 mismatch samples at fast_cold_rhigh and slow_hot_rhigh. Both exit non-zero when a simulation fails, a figure is missing or a row is missed, and both are kept out of CI because of their run time.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys, Magic, KLayout and the SKY130 PDK under PDK_ROOT. Only a SIGNOFF PASS verdict is signed off. Every row that is not met yet, and every part that is not built yet, is listed in signoff/pending.
+`make model` runs the model bench at the five corners, which fits the Verilog-A model (model/kimos.va) from block runs of the three stages, the unit resistor, the banks and the replica loop, writes each corner's card into model/cards, and compares the model with the transistors at code 15 in both ranges. It then runs the long records on the model alone, the third-harmonic rejection of a carrier and a square-wave excitation over 220 periods, into doc/model.md and doc/model_records.csv. `make ctrl-bench` runs kimos_ctrl's synthesised netlist in Icarus through ngspice's d_cosim around the compiled model at all 32 codes in both ranges, with its reset test. `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run (RUN=folder for another) and the model's records, after it has simulated the plotted curves again on that run's own netlists (about 8 minutes on 3 cores).
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys, Magic, KLayout, OpenROAD, Icarus Verilog 13 (the version that ngspice's d_cosim library is built against; the older Icarus in /usr/bin must come later on PATH), OpenVAF and the SKY130 PDK under PDK_ROOT, and the Python packages numpy, scipy, matplotlib and pytest, which .ci/run installs. Only a SIGNOFF PASS verdict is signed off. Every row that is not met yet, and every part that is not built yet, is listed in signoff/pending.
 
 ## 4 Pins
 
@@ -131,9 +133,10 @@ The files are laid out as follows.
 | spice/ | one SPICE subcircuit per block, the drawn core stage_s and the top level kimos.spice |
 | rtl/ | kimos_ctrl, combinational SystemVerilog |
 | flow/ | Yosys synthesis of kimos_ctrl, its OpenROAD flow settings and constraints, and the layout script of the drawn core with its plot |
-| benches/ | ngspice decks of the sign-off benches, and the templates that the trimmed benches fill |
-| tools/ | trim search and trimmed benches, FFT and THD, range settling, noise split, KHN equations, netlist writers, results table, the flow bench |
+| benches/ | ngspice decks of the sign-off benches, the templates that the trimmed benches and the plot runs fill, and the Icarus wrappers of the control-logic bench |
+| tools/ | trim search and trimmed benches, FFT and THD, range settling, noise split, KHN equations, netlist writers, results table, the flow and control-logic benches, the datasheet generator and its plot runs |
 | tests/ | pytest tests, with the generator of their self-made cases in tests/cases (the cases are written for each run, not committed) and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the filter and of the drawn core, the copied limits and the pending list |
 | crossings/ | the configuration of the hand-run corner crossings and the overload run |
-| doc/ | design review table, failure log, corner record, recorded attempts and plots |
+| model/ | the Verilog-A model, its fitting bench with the block decks, the long records, and the cards that the bench writes at each corner (generated) |
+| doc/ | datasheet, model record (both generated), design review table, failure log, corner record, recorded attempts and plots |
