@@ -339,3 +339,13 @@ unknown even at a known level, so the first reset test reported all 2112
 outputs. The reset test now compares each bit with 0 and 1 instead, and a
 netlist with the range inverter removed reads 64 unknown outputs, as it
 must.
+
+## 41 Model bench lost its figure under the R5 fault
+
+With R5 drawn as one unit, f0 doubles before trim, and at code 0 of
+slow_rlow, slow_hot and fast three times f0 lay above the model's ac sweep,
+which ended at ten times the nominal f0. The third-harmonic measure then
+failed, the bench exited, and the fault check of the clean-clone run at
+51c7910 found no figure to judge. The sweep now reaches 40 times the
+nominal f0, and the faulted model reads 10.2 to 10.8 dB of rejection in the
+50 kHz range at those corners, against at least 13.33 dB.
