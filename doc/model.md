@@ -6,7 +6,7 @@
 
 The model in model/kimos.va describes kimos by its equations: each ICFOA as its X tracking, X resistance and inductance, Z current gains and the current that follows Y, each buffer as its loaded gain, each MOS resistor string as its conductance at Vc with its odd-order terms, each bank as its capacitance in each range with the parasitics of its Z node, and the replica loop as Vc against the reference that the thermometer lines leave. The model bench fits it at each corner from block runs on the schematic and writes model/cards/kimos_CORNER.card. Every figure below comes from the model at trim code 15, except the transistor columns of section 2, which come from the schematic.
 
-Runs: model at 9ec5be3, card model/cards/kimos_<corner>.card.
+Runs: model at d9fadbf, card model/cards/kimos_<corner>.card.
 
 ## 2 Agreement with the transistors
 
@@ -14,16 +14,16 @@ The following table compares the model with the schematic's whole filter at code
 
 | Corner | Range | f0 schematic (Hz) | f0 model (Hz) | Q schematic | Q model | Gain schematic (dB) | Gain model (dB) | H3 rejection, ac (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 50 kHz | 50279 | 50131 | 1.981 | 1.979 | -0.14 | -0.25 | 14.60 |
-| tt | 12.5 kHz | 12604 | 12606 | 1.976 | 1.977 | -0.16 | -0.21 | 14.59 |
+| tt | 50 kHz | 50279 | 50132 | 1.981 | 1.979 | -0.14 | -0.25 | 14.60 |
+| tt | 12.5 kHz | 12604 | 12606 | 1.976 | 1.976 | -0.16 | -0.21 | 14.59 |
 | slow | 50 kHz | 41770 | 41657 | 1.903 | 1.914 | -0.48 | -0.53 | 14.32 |
-| slow | 12.5 kHz | 10488 | 10489 | 1.951 | 1.959 | -0.25 | -0.27 | 14.51 |
-| slow_rlow | 50 kHz | 70462 | 70087 | 2.030 | 2.020 | 0.06 | -0.07 | 14.77 |
-| slow_rlow | 12.5 kHz | 17642 | 17622 | 1.978 | 1.982 | -0.18 | -0.20 | 14.61 |
+| slow | 12.5 kHz | 10488 | 10489 | 1.951 | 1.958 | -0.25 | -0.27 | 14.51 |
+| slow_rlow | 50 kHz | 70462 | 70087 | 2.030 | 2.021 | 0.06 | -0.07 | 14.77 |
+| slow_rlow | 12.5 kHz | 17642 | 17622 | 1.978 | 1.981 | -0.18 | -0.20 | 14.61 |
 | slow_hot | 50 kHz | 65916 | 65617 | 2.143 | 2.116 | 0.60 | 0.40 | 15.17 |
-| slow_hot | 12.5 kHz | 16483 | 16472 | 2.007 | 2.007 | 0.00 | -0.04 | 14.72 |
+| slow_hot | 12.5 kHz | 16483 | 16472 | 2.007 | 2.006 | 0.00 | -0.04 | 14.72 |
 | fast | 50 kHz | 61769 | 61577 | 2.095 | 2.076 | 0.36 | 0.18 | 15.01 |
-| fast | 12.5 kHz | 15459 | 15453 | 2.009 | 2.003 | -0.02 | -0.10 | 14.70 |
+| fast | 12.5 kHz | 15459 | 15453 | 2.009 | 2.004 | -0.02 | -0.10 | 14.70 |
 
 ## 3 Third-harmonic rejection of a carrier
 
@@ -57,4 +57,4 @@ A square wave of 100 mVpp at the model's f0 with 1 us edges drives the 1 kohm so
 | slow_hot | 50 kHz | 0.41 | -25.2 (-10.0) | -35.7 (-15.5) | -43.5 (-20.1) | 52 | 3.4 |
 | slow_hot | 12.5 kHz | -0.04 | -24.3 (-9.6) | -33.8 (-14.1) | -39.9 (-17.1) | 200 | 3.3 |
 | fast | 50 kHz | 0.19 | -24.9 (-10.0) | -35.4 (-15.3) | -42.9 (-19.7) | 54 | 3.3 |
-| fast | 12.5 kHz | -0.10 | -24.2 (-9.6) | -33.7 (-14.1) | -39.9 (-17.0) | 207 | 3.2 |
+| fast | 12.5 kHz | -0.10 | -24.2 (-9.6) | -33.7 (-14.0) | -39.8 (-17.0) | 207 | 3.2 |
