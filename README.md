@@ -23,7 +23,7 @@ Each unit is 32 kohm at the nominal code, so R1 = R5 = 128 kohm and R4 = 32 kohm
 
 ## 2 Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 1496f02 on 2026-12-25, whose `signoff run signoff/kimos.toml` simulated the drawn core from its extraction and every other block from its schematic. The whole of .ci/run took 22 minutes on 8 cores and 149 CPU-minutes, so a 2-core machine needs about 75 minutes. It ended SIGNOFF OPEN, with every failed item on the pending list. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The control logic's rows come from the flow bench, which times the slow and fast Liberty corners in one run and is judged under tt. The table was typed out from that run's figures by tools/results_table.py.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit cb40856 on 2026-12-25, whose `signoff run signoff/kimos.toml` simulated the drawn core from its extraction and every other block from its schematic. The whole of .ci/run took 24 minutes on 8 cores and 156 CPU-minutes, so a 2-core machine needs about 80 minutes. It ended SIGNOFF OPEN, with every failed item on the pending list. The tt column is the typical corner, and the worst of the run is taken over the five corners or, for the mismatch rows, over the 8 mismatch samples. The control logic's rows come from the flow bench, which times the slow and fast Liberty corners in one run, and from the control-logic bench, which has no process corner; both are judged under tt. The model rows compare the Verilog-A model with the schematic at each corner. The table was typed out from that run's figures by tools/results_table.py.
 
 | Row | Limit | Unit | tt | Worst of the run | Where |
 |---|---|---|---|---|---|
@@ -60,9 +60,9 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | Gain at the selected carrier, mid-scale trim | at least -2, at most 1.5 | dB | -0.151 | -0.151 | tt |
 | Rejection of the other carrier, after trim | at least 15 | dB | 17.33 | 17.06 | slow_rlow |
 | Gain at the selected carrier, after trim | at least -2, at most 1.5 | dB | -0.149 | -0.436 | slow_rlow |
-| Model centre frequency against the transistors | at least -3, at most 3 | % | not built | | |
-| Control logic self-checking bench, failed checks | at most 0 |  | not built | | |
-| Control logic outputs unknown after reset | at most 0 |  | not built | | |
+| Model centre frequency against the transistors | at least -3, at most 3 | % | -0.2936 | -0.5319 | slow_rlow |
+| Control logic self-checking bench, failed checks | at most 0 |  | 0 | 0 | tt |
+| Control logic outputs unknown after reset | at most 0 |  | 0 | 0 | tt |
 | Control logic worst setup slack, slow and fast, 5 % derate | at least 0 | ns | 116.5 | 116.5 | tt |
 | Control logic worst hold slack, slow and fast, 5 % derate | at least 0 | ns | 0.45 | 0.45 | tt |
 | Control logic routing and DRC violations | at most 0 |  | 0 | 0 | tt |
@@ -83,14 +83,18 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 | THD, 100 mVpp at f0, 12.5 kHz range, mismatch at the worst corner | at most -45 | dB |  | -43.43 | slow_rlow sample 4 |
 | BP from VCM after a range change under 100 mVpp at the new f0 | at most 0.15 | V | 0.0497 | 0.0535 | slow_hot |
 | Settling to 1 % after a range change, in periods of the new carrier | at most 5 |  | 2.817 | 3.139 | slow_hot |
+| Model's gain at f0 over its gain at 3 f0, 50 kHz range, code 15 | at least 13.33, at most 15.87 | dB | 14.6 | 15.17 | slow_hot |
+| Model's gain at f0 over its gain at 3 f0, 12.5 kHz range, code 15 | at least 13.33, at most 15.87 | dB | 14.59 | 14.72 | slow_hot |
 
 The datasheet (doc/datasheet.md, written by `make datasheet`, which checks that this table is that of its run) adds the trim, noise, distortion, range change, model and layout figures.
 
 Output noise meets its limit and the design's 40 uV goal in both ranges (36.8 and 20.4 uV), after the impedance level was lowered by 2.5 and every stage was redesigned for low current noise (Output noise attempts). The supply current is 118.3 uA against the plan's 145 uA. Q stays within 1.90 to 2.14 and the gain within -0.48 to +0.60 dB over the five corners, and the mismatch rows of f0, Q and gain hold with margin.
 
-THD misses -45 dB at fast (-43.4 and -43.1 dB), at tt in the 12.5 kHz range by 0.01 dB, and on the worst mismatch samples (-39.0 and -38.6 dB at tt, -42.8 and -43.4 dB at slow_rlow). At the 32 kohm level the X loops keep far less gain at f0 than the plan's 100 (15 to 50 when it was last measured, distortion attempt 6), and the THD of the samples spreads with a sigma of 4 to 5 dB, so the X stages' offsets set the worst case (distortion attempts 7 to 9). These rows stand in signoff/pending with their figures. The stretch rows (f0 within 4 % after trim, THD under -55 dB) are missed: after trim f0 reads 48173 Hz at slow_hot.
+THD misses -45 dB at fast (-43.4 and -43.1 dB), at tt in the 12.5 kHz range by 0.01 dB, and on the worst mismatch samples (-39.0 and -38.6 dB at tt, -42.8 and -43.4 dB at slow_rlow). At the 32 kohm level the X loops keep far less gain at f0 than the plan's 100 (15 to 50 when it was last measured, distortion attempt 6), and the THD of the samples spreads with a sigma of 4 to 5 dB, so the X stages' offsets set the worst case (distortion attempts 7 to 9). These rows stand in signoff/pending with their figures. Of the stretch rows, f0 within 4 % after trim is met (48173 Hz and 12075 Hz at slow_hot, against 48000 and 12000 Hz) and THD under -55 dB is missed.
 
-Two planted faults guard the Q rows, and the fault runs of the same sign-off run read as follows. r4_two_units (R4 drawn as two units) lowers Q in the 50 kHz range to 1.36 to 1.42 over the corners and is caught. zc_to_c1 (the damping output of stage A wired to Z of S) makes the loop bistable: at tt, fast and slow_hot the operating point latches BP to VSS, so the ac bench finds no pass band and gives no Q, and the fault is listed in signoff/pending as a miss; at slow and slow_rlow it reads Q = -2.03 and -2.01.
+The Verilog-A model agrees with the schematic at code 15 within -0.53 % in f0 (row model_f0, at most 3 %), -1.30 to +0.55 % in Q and -0.20 to -0.05 dB in gain over the five corners of the same run, and its third-harmonic rejection, 14.3 to 15.2 dB, lies inside the 13.33 to 15.87 dB that Q = 1.7 to 2.3 allows. Its long records, the third-harmonic rejection of a carrier and a square wave over 220 periods at every corner, are in doc/model.md (make model at d9fadbf). kimos_ctrl's synthesised netlist, run in Icarus around the model at all 32 codes in both ranges, gives no failed check and no unknown output after power-up.
+
+Five planted faults are run, and the fault runs of the same sign-off run read as follows. r4_two_units (R4 drawn as two units) lowers Q in the 50 kHz range to 1.36 to 1.42 over the corners and is caught. r5_one_unit (R5 drawn as one unit, as R4 is) lowers the model's third-harmonic rejection to 9.5 to 10.8 dB at every corner and is caught. r5_three_units (one R5 unit left out) lowers Q only by the root of 3/4, so it is caught at slow alone (13.31 dB against 13.33 dB). therm_off_by_one (the thermometer decode one code late) gives 66 failed checks on the control-logic bench and is caught. zc_to_c1 (the damping output of stage A wired to Z of S) makes the loop bistable: at tt, fast and slow_hot the operating point latches BP to VSS, so the ac bench finds no pass band and gives no Q, and the fault is listed in signoff/pending as a miss; at slow and slow_rlow it reads Q = -2.03 and -2.01.
 
 The drawn core has its own configuration, signoff/stage_s.toml, which signs off: DRC (KLayout and Magic), LVS, extraction, its planted layout fault and its own row, the X tracking of the core alone at 50 kHz (0.960 at fast on the extracted netlist against 0.95), pass.
 
