@@ -62,14 +62,7 @@ def spice_init(workdir):
 
 
 def fill(template, **values):
-    text = open(os.path.join(ROOT, "model", template)).read()
-    values.setdefault("ROOT", ROOT)
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise kimos_bench.SimError(f"{template}: no value for {', '.join(sorted(set(left)))}")
-    return text
+    return kimos_bench.fill(template, folder="model", **values)
 
 
 def vc_codes(workdir, header):

@@ -18,6 +18,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kimos_bench  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd")
@@ -164,16 +167,6 @@ def pin_sources(sequence, vdd):
     return "\n".join(sources)
 
 
-def fill(template, **values):
-    text = open(os.path.join(ROOT, "benches", template)).read()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
-    return text
-
-
 def check_spice_log(text):
     # A warning fails too, because ngspice warns and runs on when a port
     # count or a PWL source is wrong.
@@ -221,7 +214,7 @@ def cosimulate(work, netlist, vdd):
     osdi = compile_model(work)
     sequence = [PREAMBLE] + states()
     data = os.path.join(work, "ctrl_lines.txt")
-    deck = fill("ctrl.sp.in", CARD=CARD, VDD=vdd, VHALF=vdd / 2, EDGE=f"{EDGE * 1e9:g}n", VVP=image,
+    deck = kimos_bench.fill("ctrl.sp.in", CARD=CARD, VDD=vdd, VHALF=vdd / 2, EDGE=f"{EDGE * 1e9:g}n", VVP=image,
                 OSDI=osdi, PINS=pin_sources(sequence, vdd), TSTOP=f"{len(sequence) * HOLD:.6g}",
                 DATA=data)
     path = os.path.join(work, "ctrl.sp")
@@ -300,7 +293,7 @@ def main():
         lines = line_failures(levels, VDD)
         model = model_failures(levels["@n1[vc]"], levels["@n1[f0]"])
         notes = summary(levels)
-    except (BenchError, OSError) as error:
+    except (BenchError, kimos_bench.SimError, OSError) as error:
         print(f"ctrl_bench: {error}", file=sys.stderr)
         return 1
 

@@ -64,11 +64,12 @@ def header_at(source, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def fill(template, **values):
-    """A bench template under benches/ with its @NAME@ fields filled."""
-    text = open(os.path.join(ROOT, "benches", template)).read()
+def fill(template, folder="benches", **values):
+    """A bench template under folder with its @NAME@ fields filled."""
+    text = open(os.path.join(ROOT, folder, template)).read()
     values.setdefault("ROOT", ROOT)
-    values.setdefault("NETLIST", os.environ["SIGNOFF_NETLIST"])
+    if "SIGNOFF_NETLIST" in os.environ:
+        values.setdefault("NETLIST", os.environ["SIGNOFF_NETLIST"])
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_]+@", text)
