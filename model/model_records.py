@@ -195,19 +195,20 @@ def write_markdown(path, records, benches, corners):
         "loaded gain, each MOS resistor string as its conductance at Vc with its odd-order terms, each "
         "bank as its capacitance in each range with the parasitics of its Z node, and the replica loop "
         "as Vc against the reference that the thermometer lines leave. The model bench fits it at each "
-        "corner from block runs on the schematic and writes model/cards/kimos_CORNER.card. Every figure "
+        "corner from block runs on the transistors and writes model/cards/kimos_CORNER.card. Every figure "
         "below comes from the model at trim code 15, except the transistor columns of section 2, which "
-        "come from the schematic.",
+        "come from the schematic with the drawn core (stage S) from its extraction, as the sign-off "
+        "benches simulate it.",
         "",
         "Runs: " + "; ".join(runs) + ".",
         "",
         "## 2 Agreement with the transistors",
         "",
-        "The following table compares the model with the schematic's whole filter at code 15, both "
+        "The following table compares the model with the transistors' whole filter at code 15, both "
         "measured by the same ac fixture. The third-harmonic rejection is the model's gain at f0 over "
         "its gain at 3 f0.",
         "",
-        "| Corner | Range | f0 schematic (Hz) | f0 model (Hz) | Q schematic | Q model | Gain schematic (dB) "
+        "| Corner | Range | f0 transistors (Hz) | f0 model (Hz) | Q transistors | Q model | Gain transistors (dB) "
         "| Gain model (dB) | H3 rejection, ac (dB) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
