@@ -4,15 +4,15 @@
 
 ## 1 Model
 
-The model in model/kimos.va describes kimos by its equations: each ICFOA as its X tracking, X resistance and inductance, Z current gains and the current that follows Y, each buffer as its loaded gain, each MOS resistor string as its conductance at Vc with its odd-order terms, each bank as its capacitance in each range with the parasitics of its Z node, and the replica loop as Vc against the reference that the thermometer lines leave. The model bench fits it at each corner from block runs on the schematic and writes model/cards/kimos_CORNER.card. Every figure below comes from the model at trim code 15, except the transistor columns of section 2, which come from the schematic.
+The model in model/kimos.va describes kimos by its equations: each ICFOA as its X tracking, X resistance and inductance, Z current gains and the current that follows Y, each buffer as its loaded gain, each MOS resistor string as its conductance at Vc with its odd-order terms, each bank as its capacitance in each range with the parasitics of its Z node, and the replica loop as Vc against the reference that the thermometer lines leave. The model bench fits it at each corner from block runs on the transistors and writes model/cards/kimos_CORNER.card. Every figure below comes from the model at trim code 15, except the transistor columns of section 2, which come from the schematic with the drawn core (stage S) from its extraction, as the sign-off benches simulate it.
 
-Runs: model at d9fadbf, card model/cards/kimos_<corner>.card.
+Runs: model at beb9239, card model/cards/kimos_<corner>.card.
 
 ## 2 Agreement with the transistors
 
-The following table compares the model with the schematic's whole filter at code 15, both measured by the same ac fixture. The third-harmonic rejection is the model's gain at f0 over its gain at 3 f0.
+The following table compares the model with the transistors' whole filter at code 15, both measured by the same ac fixture. The third-harmonic rejection is the model's gain at f0 over its gain at 3 f0.
 
-| Corner | Range | f0 schematic (Hz) | f0 model (Hz) | Q schematic | Q model | Gain schematic (dB) | Gain model (dB) | H3 rejection, ac (dB) |
+| Corner | Range | f0 transistors (Hz) | f0 model (Hz) | Q transistors | Q model | Gain transistors (dB) | Gain model (dB) | H3 rejection, ac (dB) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 50 kHz | 50279 | 50132 | 1.981 | 1.979 | -0.14 | -0.25 | 14.60 |
 | tt | 12.5 kHz | 12604 | 12606 | 1.976 | 1.976 | -0.16 | -0.21 | 14.59 |
