@@ -258,7 +258,19 @@ def write_markdown(path, records, benches, corners):
             cells.append(f"{lookup(records, 'square_settle', band, corner):.0f}")
             cells.append(f"{lookup(records, 'square_settle_periods', band, corner):.1f}")
             lines.append(f"| {corner} | {RANGE_NAME[band]} | " + " | ".join(cells) + " |")
-    lines.append("")
+    lines += [
+        "",
+        "## 5 Limits",
+        "",
+        "The model is refitted at each corner and has no temperature or supply terms of its own, so a card "
+        "holds at its corner's temperature and supply only. It carries no noise. Its only large-signal terms "
+        "are the odd-order terms of the resistor strings, and the X stages are linear, so the model's THD is "
+        "far below the transistors' and the THD rows are judged on the transistors alone. Stage S's current "
+        "that follows Y is left out, which costs up to 0.2 dB of gain at slow_hot. The model's own f0 "
+        "variable comes from the loop's magnitudes without their phase terms and lies within 0.5 % of the "
+        "f0 that its ac run measures. Supply current and the IBIAS load are fixed stand-ins.",
+        "",
+    ]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
