@@ -92,7 +92,7 @@ Output noise meets its limit and the design's 40 uV goal in both ranges (36.8 an
 
 THD misses -45 dB at fast (-43.4 and -43.1 dB), at tt in the 12.5 kHz range by 0.01 dB, and on the worst mismatch samples (-39.0 and -38.6 dB at tt, -42.8 and -43.4 dB at slow_rlow). At the 32 kohm level the X loops keep far less gain at f0 than the plan's 100 (15 to 50 when it was last measured, distortion attempt 6), and the THD of the samples spreads with a sigma of 4 to 5 dB, so the X stages' offsets set the worst case (distortion attempts 7 to 9). These rows stand in signoff/pending with their figures. Of the stretch rows, f0 within 4 % after trim is met (48173 Hz and 12075 Hz at slow_hot, against 48000 and 12000 Hz) and THD under -55 dB is missed.
 
-The Verilog-A model agrees with the schematic at code 15 within -0.53 % in f0 (row model_f0, at most 3 %), -1.30 to +0.55 % in Q and -0.20 to -0.05 dB in gain over the five corners of the same run, and its third-harmonic rejection, 14.3 to 15.2 dB, lies inside the 13.33 to 15.87 dB that Q = 1.7 to 2.3 allows. Its long records, the third-harmonic rejection of a carrier and a square wave over 220 periods at every corner, are in doc/model.md (make model at beb9239). kimos_ctrl's synthesised netlist, run in Icarus around the model at all 32 codes in both ranges, gives no failed check and no unknown output after power-up.
+The Verilog-A model agrees with the schematic at code 15 within -0.53 % in f0 (row model_f0, at most 3 %), -1.30 to +0.55 % in Q and -0.20 to -0.05 dB in gain over the five corners of the same run, and its third-harmonic rejection, 14.3 to 15.2 dB, lies inside the 13.33 to 15.87 dB that Q = 1.7 to 2.3 allows. Its long records, the third-harmonic rejection of a carrier and a square wave over 220 periods at every corner, are in doc/model.md (make model at eac8327). kimos_ctrl's synthesised netlist, run in Icarus around the model at all 32 codes in both ranges, gives no failed check and no unknown output after power-up.
 
 Five planted faults are run, and the fault runs of the same sign-off run read as follows. r4_two_units (R4 drawn as two units) lowers Q in the 50 kHz range to 1.36 to 1.42 over the corners and is caught. r5_one_unit (R5 drawn as one unit, as R4 is) lowers the model's third-harmonic rejection to 9.5 to 10.8 dB at every corner and is caught. r5_three_units (one R5 unit left out) lowers Q only by the root of 3/4, so it is caught at slow alone (13.31 dB against 13.33 dB). therm_off_by_one (the thermometer decode one code late) gives 66 failed checks on the control-logic bench and is caught. zc_to_c1 (the damping output of stage A wired to Z of S) makes the loop bistable: at tt, fast and slow_hot the operating point latches BP to VSS, so the ac bench finds no pass band and gives no Q, and the fault is listed in signoff/pending as a miss; at slow and slow_rlow it reads Q = -2.03 and -2.01.
 

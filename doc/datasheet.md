@@ -302,7 +302,7 @@ kimos run of commit cb40856, 2026-12-25 (schematic, stage_s extracted against th
 | slow_hot | -0.454 | -1.3 | -0.204 | 15.2 | 14.7 |
 | fast | -0.311 | -0.929 | -0.178 | 15 | 14.7 |
 
-The records too long for the transistor-level benches run on the model alone (model at beb9239, card
+The records too long for the transistor-level benches run on the model alone (model at eac8327, card
 model/cards/kimos_<corner>.card), and doc/model.md gives their fixtures in full. A carrier of 100 mVpp at the model's
 f0 that carries 10 mVpp at 3 f0 (-20 dBc) gives the output third harmonic and its rejection listed below.
 

@@ -6,7 +6,7 @@
 
 The model in model/kimos.va describes kimos by its equations: each ICFOA as its X tracking, X resistance and inductance, Z current gains and the current that follows Y, each buffer as its loaded gain, each MOS resistor string as its conductance at Vc with its odd-order terms, each bank as its capacitance in each range with the parasitics of its Z node, and the replica loop as Vc against the reference that the thermometer lines leave. The model bench fits it at each corner from block runs on the transistors and writes model/cards/kimos_CORNER.card. Every figure below comes from the model at trim code 15, except the transistor columns of section 2, which come from the schematic with the drawn core (stage S) from its extraction, as the sign-off benches simulate it.
 
-Runs: model at beb9239, card model/cards/kimos_<corner>.card.
+Runs: model at eac8327, card model/cards/kimos_<corner>.card.
 
 ## 2 Agreement with the transistors
 
@@ -58,3 +58,7 @@ A square wave of 100 mVpp at the model's f0 with 1 us edges drives the 1 kohm so
 | slow_hot | 12.5 kHz | -0.04 | -24.3 (-9.6) | -33.8 (-14.1) | -39.9 (-17.1) | 200 | 3.3 |
 | fast | 50 kHz | 0.19 | -24.9 (-10.0) | -35.4 (-15.3) | -42.9 (-19.7) | 54 | 3.3 |
 | fast | 12.5 kHz | -0.10 | -24.2 (-9.6) | -33.7 (-14.0) | -39.8 (-17.0) | 207 | 3.2 |
+
+## 5 Limits
+
+The model is refitted at each corner and has no temperature or supply terms of its own, so a card holds at its corner's temperature and supply only. It carries no noise. Its only large-signal terms are the odd-order terms of the resistor strings, and the X stages are linear, so the model's THD is far below the transistors' and the THD rows are judged on the transistors alone. Stage S's current that follows Y is left out, which costs up to 0.2 dB of gain at slow_hot. The model's own f0 variable comes from the loop's magnitudes without their phase terms and lies within 0.5 % of the f0 that its ac run measures. Supply current and the IBIAS load are fixed stand-ins.
