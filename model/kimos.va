@@ -70,7 +70,7 @@ module kimos_model(IN, BP, LP, VCM, IBIAS, RANGE_ON, RANGE_OFF,
     parameter real beta_a     = 1.0     from (0:inf);
     parameter real beta_ac    = 1.0     from (0:inf);
     parameter real beta_b     = 1.0     from (0:inf);
-    parameter real tz_s       = 0.0     from (-inf:inf); // phase of each copy, s of lead
+    parameter real tz_s       = 0.0     from (-inf:inf); // phase advance of each copy, s
     parameter real tz_a       = 0.0     from (-inf:inf);
     parameter real tz_ac      = 0.0     from (-inf:inf);
     parameter real tz_b       = 0.0     from (-inf:inf);

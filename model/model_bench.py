@@ -272,7 +272,7 @@ def complex_column(response, run, name):
 
 
 def fit_copy(omega, ratio, name, low=0.8, high=1.25):
-    """Gain and lead time of a current copy, ratio ~ beta (1 + j omega tz).
+    """Gain and advance time of a current copy, ratio ~ beta (1 + j omega tz).
 
     A gain outside low..high, a swapped sign among them, means that the
     bench or the circuit is not what the model stands for.
@@ -319,7 +319,7 @@ def fit_feedthrough(omega, current, name, limit=1e-6):
 
 
 def across_capacitance(omega, admittance):
-    """Capacitance across a string from the lead of its far-end current.
+    """Capacitance across a string from the phase advance of its far-end current.
 
     A lag is left out, because a string's own channel cannot be a negative
     capacitance across its ends.

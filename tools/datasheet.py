@@ -22,6 +22,7 @@ import textwrap
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kimos_bench  # noqa: E402
 import results_table  # noqa: E402
 
 LIMITS = "signoff/kimos.limits.toml"
@@ -36,7 +37,6 @@ MODEL_RECORD_COLUMNS = ("record", "range", "corner", "value", "unit", "run")
 F0_AGREEMENT = 0.005
 THD_AGREEMENT_DB = 0.1
 UNIT_AFTER_NUMBER = re.compile(r"(\d) (%|V|C|Hz|kHz|mV|mVpp|uV|uA|dB|pF|kohm)(?![\w])")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
 class RunError(Exception):
@@ -106,7 +106,7 @@ def printed(path):
     figures = []
     with open(path) as handle:
         for line in handle:
-            match = FIGURE.match(line)
+            match = kimos_bench.FIGURE.match(line)
             if match:
                 figures.append((match.group(1), float(match.group(2))))
     return figures
@@ -346,9 +346,9 @@ come from the kimos run of {run['label']} ({run['netlist']}).
 
 """
     text += table(("Row", "Limit", "Unit", "tt", "Worst", "Where", "Status"), rows) + "\n"
-    text += (f"\nOf the {len(rows)} rows, {count['missed']} are missed and {count['not built']} are not built in this "
-             f"run, and {count['missed (stretch)']} stretch rows are missed. Section 13 gives the reasons for the "
-             "binding ones.\n")
+    unbuilt = f" and {count['not built']} are not built in this run" if count["not built"] else ""
+    text += (f"\nOf the {len(rows)} rows, {count['missed']} are missed{unbuilt}, and {count['missed (stretch)']} "
+             "stretch rows are missed. Section 13 gives the reasons for the binding ones.\n")
     return text
 
 
@@ -545,7 +545,7 @@ def range_figures(run_dir, corner):
         if match:
             current = changes.setdefault(match.group(1), {"carrier": float(match.group(2))})
             continue
-        figure = FIGURE.match(line)
+        figure = kimos_bench.FIGURE.match(line)
         if figure and current is not None:
             current[figure.group(1)] = float(figure.group(2))
     for band in BANDS:

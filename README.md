@@ -5,7 +5,7 @@ kimos is a tunable MOS-C band-pass filter IP on SKY130 for the analog front end 
 ## 1 Block diagram
 
 ```
-            R1 (4 units)              R5 (4 units)             R4 (1 unit, 5 pF lead)
+            R1 (4 units)              R5 (4 units)             R4 (1 unit, 5 pF across)
         +---/\/\/\---+            +---/\/\/\---+           +---/\/\/\---+
         |            |            |            |           |            |
  IN ----+--Y  [S] X--+    BP -----+--Y  [A] X--+   LP -----+--Y  [B] X--+

@@ -156,8 +156,7 @@ come from the kimos run of commit cb40856, 2026-12-25 (schematic, stage_s extrac
 | Model's gain at f0 over its gain at 3 f0, 50 kHz range, code 15 | at least 13.33, at most 15.87 | dB | 14.6 | 15.17 | slow_hot | met |
 | Model's gain at f0 over its gain at 3 f0, 12.5 kHz range, code 15 | at least 13.33, at most 15.87 | dB | 14.59 | 14.72 | slow_hot | met |
 
-Of the 58 rows, 6 are missed and 0 are not built in this run, and 2 stretch rows are missed. Section 13 gives the
-reasons for the binding ones.
+Of the 58 rows, 6 are missed, and 2 stretch rows are missed. Section 13 gives the reasons for the binding ones.
 
 ## 6 Frequency response
 

@@ -216,7 +216,7 @@ Miller pair from drive_p to X closes the PMOS half locally and gives 55
 degrees or more at every corner. Its current reaches X but not Z or ZC,
 which lowers Q and the gain in the 50 kHz range.
 
-## 28 Lead capacitor across R4 after the stages changed
+## 28 Capacitor across R4 after the stages changed
 
 A 5 pF capacitor across R4 offset the excess phase of the first-cut
 integrators, whose Q in the 50 kHz range reached 2.32 at slow_hot. With the
@@ -282,7 +282,7 @@ The Miller pairs of icfoa_n draw their current from X, and the Z and ZC
 copies carried only the output pair's current, so the 50 kHz gain at slow
 sat at -1.12 dB and its three-sigma figure over 8 samples at -1.88 dB
 against -1.5 dB. A full copy of the Miller current into Z lifted Q to 2.9
-at tt, because its phase lead had been offsetting lags elsewhere in the
+at tt, because its phase advance had been offsetting lags elsewhere in the
 loop, and copies taken from the drive nodes cost up to 3 dB of THD.
 Capacitors from Y into the copy drains, three quarters of the Miller area,
 now give Z part of that current back, which centres the 50 kHz gain
