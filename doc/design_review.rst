@@ -212,3 +212,25 @@ review, with the row, test or run that covers it.
      - The trim search predicts the code from one run at code 15 on the
        geometric ladder and needs three runs instead of six.
      - the full run's time in the README; tests/test_trim_search.py
+
+3 Review of the distortion and range-change revision
+====================================================
+
+One case of that round, numbered as in the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Soon after power-up the parked units still charge, and a change to
+       the 12.5 kHz range moves BP further than the signal; the range bench
+       starts settled.
+     - datasheet overstated
+     - Datasheet sections 2 and 10 give the condition.
+     - no bench yet

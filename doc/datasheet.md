@@ -44,7 +44,7 @@ LP/R4, and stage S integrates the sum on C1. With R4 = R, R1 = R5 = 4R and C1 = 
 
 A unit is 32 kohm at the nominal code, and the trim ladder sets R(code) = Rn x 1.025^(code - 15), so a higher code
 lowers f0. The open units of each capacitor bank are parked on a replica of their Z node's DC level, so a range change
-moves BP no further than the signal does.
+made after the parked units have settled moves BP no further than the signal does.
 
 ## 3 Pins
 
@@ -264,10 +264,13 @@ tt to within 0.1 dB.
 
 ## 10 Range change
 
-RANGE switches 300 pF into or out of each bank while the other 100 pF stay. The range bench changes the range under a
-100 mVpp carrier at the new range's f0, at code 15. The largest distance of BP from VCM after the change, which holds
-the carrier's own 50 mV peak, and the time after which BP stays within 1 % of its settled amplitude, in periods of the
-new carrier, are listed below (kimos run of commit cb40856, 2026-12-25, schematic, stage_s extracted).
+RANGE switches 300 pF into or out of each bank while the other 100 pF stay. The range bench starts from a settled
+operating point, with every parked unit at its park level, and changes the range under a 100 mVpp carrier at the new
+range's f0, at code 15. The largest distance of BP from VCM after the change, which holds the carrier's own 50 mV
+peak, and the time after which BP stays within 1 % of its settled amplitude, in periods of the new carrier, are listed
+below (kimos run of commit cb40856, 2026-12-25, schematic, stage_s extracted). A change to the 12.5 kHz range made
+soon after power-up, while the parked units still charge toward their park level, shares their missing charge with the
+Z nodes: it moves BP further than the signal does and settles more slowly than listed here.
 
 | Corner | Excursion, to 12.5 kHz (mV) | Excursion, to 50 kHz (mV) | Settling, to 12.5 kHz (periods) | Settling, to 50 kHz (periods) |
 |---|---|---|---|---|
