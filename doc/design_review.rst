@@ -216,7 +216,7 @@ review, with the row, test or run that covers it.
 3 Review of the distortion and range-change revision
 ====================================================
 
-One case of that round, numbered as in the plan's review.
+One case of this round, numbered as in the plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -233,4 +233,4 @@ One case of that round, numbered as in the plan's review.
        starts settled.
      - datasheet overstated
      - Datasheet sections 2 and 10 give the condition.
-     - no bench yet
+     - pending item range_from_power_up
